@@ -6,7 +6,8 @@ Each reads the columns that ngspice's `wrdata` writes (x, then one or two column
 a signal with too few swings, or a loop gain with no unity crossing is an error (exit status 1), never
 a zero.
 
-  ringdown FILE T0            band-pass step response after time T0 (s): f0_khz and q
+  ringdown FILE T0 [TB]       band-pass step response after time T0 (s): f0_khz and q; the baseline is
+                              the mean from TB (s) to T0, or of all samples before T0
   thd FILE FREQ PERIODS        tone at FREQ (Hz) over the last PERIODS whole periods: thd_db
   pm FILE NAME                 loop gain (complex, Middlebrook's returned ratio): NAME = phase margin
 
@@ -96,15 +97,18 @@ def _extreme(t, y, t_a, t_b):
     return abs(y[i])
 
 
-def ringdown(t, y, t0, swings=4):
+def ringdown(t, y, t0, swings=4, t_base=None):
     """f0 (Hz) and Q of a band-pass step response that starts at t0.
 
-    The baseline is the mean of y before t0 (a band-pass settles back to it). Uses the first `swings`
-    half periods after t0: crossings for f_d, extremes for the decrement.
+    The baseline is the mean of y from t_base (default: the first sample) to t0 (a band-pass settles
+    back to it). Uses the first `swings` half periods after t0: crossings for f_d, extremes for the
+    decrement.
     """
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
-    before = t < t0
+    if t_base is not None and not t_base < t0:
+        raise MeasureError(f"baseline window {t_base:.4g} s does not end before the step at {t0:.4g} s")
+    before = (t < t0) if t_base is None else ((t >= t_base) & (t < t0))
     if np.count_nonzero(before) < 2:
         raise MeasureError("no samples before the step to take the baseline from")
     y = y - np.mean(y[before])
@@ -197,9 +201,10 @@ def _main(argv):
     if len(argv) < 2:
         raise MeasureError(__doc__)
     cmd = argv[0]
-    if cmd == "ringdown" and len(argv) == 3:
+    if cmd == "ringdown" and len(argv) in (3, 4):
         t, vecs = read_columns(argv[1])
-        f0, q = ringdown(t, vecs[0], float(argv[2]))
+        t_base = float(argv[3]) if len(argv) == 4 else None
+        f0, q = ringdown(t, vecs[0], float(argv[2]), t_base=t_base)
         print(f"f0_khz = {f0 / 1e3:.5g}")
         print(f"q = {q:.5g}")
     elif cmd == "thd" and len(argv) == 4:

@@ -81,6 +81,16 @@ def test_ringdown_flat_fails():
         m.ringdown(t, np.full_like(t, 1e-9), 100e-6)
 
 
+def test_ringdown_baseline_window():
+    # Calibration leaves the output elsewhere long before the step: the window from t_base ignores it.
+    t, y = damped_sine(20e3, 2.0)
+    y = y + np.where(t < 60e-6, 5e-9, 0.0)
+    f, q = m.ringdown(t, y, 100e-6, t_base=80e-6)
+    assert f == pytest.approx(20e3, rel=0.003) and q == pytest.approx(2.0, rel=0.01)
+    with pytest.raises(m.MeasureError):
+        m.ringdown(t, y, 100e-6, t_base=120e-6)
+
+
 def tone(h2_rel, h3_rel=0.0, freq=20e3, periods=10, phase2=0.7):
     t = np.linspace(0, periods / freq, 20000)
     w = 2 * math.pi * freq
@@ -193,3 +203,19 @@ def test_ideal_biquad_deck(tmp_path):
     f0, q = m.ringdown(t, vecs[0], 100.05e-6)
     assert f0 == pytest.approx(1 / (2 * math.pi * 398e3 * 20e-12), rel=0.003)
     assert q == pytest.approx(2.0, rel=0.01)
+
+
+def test_tian_loop_deck(tmp_path):
+    """tests/cases/tian_loop.sp: the stab bench's double injection on a loop of known gain.
+
+    T = A(s)/2 with A(s) = 1000 / ((1 + s/2pi 1k)(1 + s/2pi 1M)): phase margin 65.65 deg by hand. The
+    voltage injection alone (Tv = A + Ro/RL) would read the loading wrongly; the combination must not.
+    """
+    deck = os.path.join(HERE, "cases", "tian_loop.sp")
+    r = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr[-2000:]
+    f, vecs = m.read_columns(str(tmp_path / "tian_loop.txt"), complex_data=True)
+    loop = vecs[0]
+    a = 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e6))
+    assert np.allclose(loop, a / 2, rtol=2e-3)
+    assert m.phase_margin(f, loop) == pytest.approx(65.65, abs=0.3)
