@@ -8,6 +8,8 @@ set -eu
 deck=$1; run=$2; corner=${3:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT is not set}"
+# the kit's .spiceinit loads the OSDI models of the kit named by PDK
+export PDK=ihp-sg13g2
 kit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice
 [ -f "$deck" ] || { echo "run_block: no deck $deck" >&2; exit 1; }
 [ -f "$kit/.spiceinit" ] || { echo "run_block: no kit at $kit" >&2; exit 1; }
