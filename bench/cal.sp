@@ -2,12 +2,13 @@ ELBIQ cal: the whole circuit calibrates with its SAR, then rings down after a sm
 * Question: after reset release, does the SAR (rtl/elbiq_sar.sv in d_cosim) find the code that centres the
 * band-pass on 20 kHz at Q = 2, within 200 us, and what does the circuit draw afterwards with the clock running?
 * Surroundings (clock, reset, PTAT reference, source and loads, the SAR in d_cosim): bench/elbiq_tb.inc.
-* Input: a 20 nA current step into iin at 230 us (100 ns edge), through the 0.2 pF source of elbiq_tb.inc.
+* Input: a 40 nA current step into iin at 270 us (100 ns edge), through the 0.2 pF source of elbiq_tb.inc.
 * Figures: cal_time_us (done rising minus reset release), code (the held code after done), power_uw (mean
-* supply power from 205 us to 229 us: after done, clock running, replica and comparator parked), and, by the
+* supply power from 205 us to 265 us: after done, clock running, replica and comparator parked), and, by the
 * post script, f0_khz and q from the band-pass ring-down: zero crossings give f_d, the log decrement of the
 * extremes gives zeta; f0 = f_d / sqrt(1 - zeta^2), Q = 1 / (2 zeta) (design review O4). The baseline is
-* the mean band-pass current from 225 us to 230 us.
+* the mean band-pass current from 260 us to 270 us; the step comes 76 us (2.4 time constants of the
+* band-pass envelope) after done, so that the filter has settled from the search's last trials.
 * Not covered: noise (devices are silent in transient), drift after calibration (design review L3).
 .include $ROOT/ip/tune.spice
 .include $ROOT/ip/comp.spice
@@ -15,11 +16,11 @@ ELBIQ cal: the whole circuit calibrates with its SAR, then rings down after a sm
 
 .include $ROOT/bench/elbiq_tb.inc
 .model sar_model d_cosim simulation="$ROOT/build/cosim/elbiq_sar_cosim.so"
-* input: a 20 nA step into iin at 230 us with a 100 ns edge
-IIN vss iin pwl(0 0 230u 0 230.1u 20n)
+* input: a 40 nA step into iin at 270 us with a 100 ns edge
+IIN vss iin pwl(0 0 270u 0 270.1u 40n)
 
 .save v(done) v(oor) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) i(vbp) i(vdd) v(vdd)
-.tran 100n 340u 0 100n
+.tran 100n 380u 0 100n
 
 .control
 set num_threads=1
@@ -33,14 +34,14 @@ meas tran vb2 find v(b2) at=300u
 meas tran vb3 find v(b3) at=300u
 meas tran vb4 find v(b4) at=300u
 meas tran vb5 find v(b5) at=300u
-meas tran vsup avg v(vdd) from=205u to=229u
+meas tran vsup avg v(vdd) from=205u to=265u
 let half = vsup / 2
 let code = (vb0 > half) + 2*(vb1 > half) + 4*(vb2 > half) + 8*(vb3 > half) + 16*(vb4 > half) + 32*(vb5 > half)
 echo "code = $&code"
 meas tran voor find v(oor) at=300u
 let oor = voor > half
 echo "oor = $&oor"
-meas tran isup avg i(vdd) from=205u to=229u
+meas tran isup avg i(vdd) from=205u to=265u
 let power_uw = -isup * vsup * 1e6
 echo "power_uw = $&power_uw"
 wrdata cal_bp.txt i(vbp)

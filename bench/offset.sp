@@ -9,7 +9,7 @@ ELBIQ offset: untrimmed z-terminal current offset of one CDBA
 * Not covered: the offset of zc (printed as izc_offset_pct for the record), temperature drift.
 VDD vdd 0 {vdd}
 VSS vss 0 0
-IIB vdd ibs {100n*(temper+273.15)/300.15*(1 + 28/64)}
+BIB vdd ibs I = 100n*(temper+273.15)/300.15*(1 + 28/64)
 VIB ibs ib 0
 RIB ibs vss 100Meg
 CIB ibs vss 0.5p

@@ -9,7 +9,8 @@ a zero.
   ringdown FILE T0 [TB]       band-pass step response after time T0 (s): f0_khz and q; the baseline is
                               the mean from TB (s) to T0, or of all samples before T0
   thd FILE FREQ PERIODS        tone at FREQ (Hz) over the last PERIODS whole periods: thd_db
-  pm FILE NAME                 loop gain (complex, Middlebrook's returned ratio): NAME = phase margin
+  pm FILE NAME [FILE NAME...]  loop gain (complex, Middlebrook's returned ratio): NAME = phase margin,
+                               each after a line naming its file; every file must give a margin
 
 Ring-down (design-review O4): zero crossings give the damped frequency f_d; the extremes between them
 give the logarithmic decrement per half period delta; zeta = delta / sqrt(pi^2 + delta^2),
@@ -175,26 +176,29 @@ def thd(t, y, freq, periods, harmonics=9):
 def phase_margin(f, loop):
     """Phase margin (deg) of a loop gain T(f) (returned ratio: closed loop 1/(1+T)).
 
-    The phase is unwrapped from the lowest frequency, where T must be above 1 and near 0 degrees
-    (a negative-feedback loop). The margin is 180 + phase at the first fall of |T| through 1.
+    Where |T| starts above 1, its phase there must be near 0 degrees (negative feedback). At every
+    crossing of |T| through 1 (a nested loop may cross upward first and downward later) the margin is
+    180 degrees less the magnitude of the phase, wrapped into (-180, 180]; the smallest is returned.
     """
     f = np.asarray(f, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     mag = np.abs(loop)
-    if mag[0] <= 1:
-        raise MeasureError(f"loop gain {mag[0]:.3g} at {f[0]:.3g} Hz: no unity crossing to judge")
     ph = np.unwrap(np.angle(loop))
-    if abs(ph[0]) > math.pi / 2:
+    if mag[0] > 1 and abs(ph[0]) > math.pi / 2:
         raise MeasureError(f"loop phase {math.degrees(ph[0]):.1f} deg at {f[0]:.3g} Hz: not negative feedback")
-    below = np.nonzero(mag < 1)[0]
-    if len(below) == 0:
-        raise MeasureError("loop gain never falls below 1 in the sweep")
-    i = below[0]
-    # Interpolate in log|T| against log f.
-    l0, l1 = math.log(mag[i - 1]), math.log(mag[i])
-    x = l0 / (l0 - l1)
-    phase = ph[i - 1] + x * (ph[i] - ph[i - 1])
-    return 180.0 + math.degrees(phase)
+    above = mag > 1
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    if len(idx) == 0:
+        raise MeasureError(f"|T| never crosses 1 in the sweep (from {mag[0]:.3g}): no unity crossing to judge")
+    margins = []
+    for i in idx:
+        # Interpolate in log|T| against the index.
+        l0, l1 = math.log(mag[i]), math.log(mag[i + 1])
+        x = l0 / (l0 - l1)
+        phase = ph[i] + x * (ph[i + 1] - ph[i])
+        wrapped = (phase + math.pi) % (2 * math.pi) - math.pi
+        margins.append(180.0 - abs(math.degrees(wrapped)))
+    return min(margins)
 
 
 def _main(argv):
@@ -210,9 +214,14 @@ def _main(argv):
     elif cmd == "thd" and len(argv) == 4:
         t, vecs = read_columns(argv[1])
         print(f"thd_db = {thd(t, vecs[0], float(argv[2]), int(argv[3])):.4g}")
-    elif cmd == "pm" and len(argv) == 3:
-        f, vecs = read_columns(argv[1], complex_data=True)
-        print(f"{argv[2]} = {phase_margin(f, vecs[0]):.4g}")
+    elif cmd == "pm" and len(argv) >= 3 and len(argv) % 2 == 1:
+        results = []
+        for path, name in zip(argv[1::2], argv[2::2]):
+            f, vecs = read_columns(path, complex_data=True)
+            results.append((path, name, phase_margin(f, vecs[0])))
+        for path, name, pm in results:
+            print(f"loop {path}:")
+            print(f"{name} = {pm:.4g}")
     else:
         raise MeasureError(f"unknown call: {' '.join(argv)}\n{__doc__}")
 

@@ -178,8 +178,8 @@ def test_cli_pm_reads_complex_columns(tmp_path):
     path = write(tmp_path / "loop.txt", [f, loop.real, loop.imag])
     out = subprocess.run([sys.executable, SCRIPT, "pm", path, "loop_pm_deg"],
                          capture_output=True, text=True, check=True).stdout
-    assert out.startswith("loop_pm_deg = ")
-    assert float(out.split(" = ")[1]) == pytest.approx(expected_pm(1000, 1e3, 1e6), abs=0.5)
+    line = [x for x in out.splitlines() if x.startswith("loop_pm_deg = ")][0]
+    assert float(line.split(" = ")[1]) == pytest.approx(expected_pm(1000, 1e3, 1e6), abs=0.5)
 
 
 @pytest.mark.parametrize("content", [None, "", "1 2 3\n" * 20, "0 1\n1 x\n" * 10, "0 nan\n" * 20])
@@ -219,3 +219,32 @@ def test_tian_loop_deck(tmp_path):
     a = 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e6))
     assert np.allclose(loop, a / 2, rtol=2e-3)
     assert m.phase_margin(f, loop) == pytest.approx(65.65, abs=0.3)
+
+
+def test_cli_pm_several_loops_and_one_bad(tmp_path):
+    f = np.logspace(1, 8, 400)
+    good = 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e6))
+    a = write(tmp_path / "a.txt", [f, good.real, good.imag])
+    b = write(tmp_path / "b.txt", [f, (good / 10).real, (good / 10).imag])
+    r = subprocess.run([sys.executable, SCRIPT, "pm", a, "x_deg", b, "x_deg"], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    vals = [float(line.split("=")[1]) for line in r.stdout.splitlines() if line.startswith("x_deg")]
+    assert len(vals) == 2 and vals[1] > vals[0]
+    flat = write(tmp_path / "c.txt", [f, np.full_like(f, 0.5), np.zeros_like(f)])
+    r = subprocess.run([sys.executable, SCRIPT, "pm", a, "x_deg", flat, "x_deg"], capture_output=True, text=True)
+    assert r.returncode != 0 and "x_deg" not in r.stdout
+
+
+def test_phase_margin_nested_loop_takes_the_worst_crossing():
+    # A loop that is small at low frequency (an outer loop cancels it), rises through 1 and falls again:
+    # T = A s/(s + w1) / ((1 + s/w2)(1 + s/w3)); the downward crossing has the smaller margin.
+    f = np.logspace(1, 9, 4001)
+    s = 1j * f
+    t = 100 * (s / (s + 1e4)) / ((1 + s / 1e5) * (1 + s / 2e7))
+    assert abs(t[0]) < 1  # starts below 1: crosses upward near 100 Hz (margin near 90)
+    pm = m.phase_margin(f, t)
+    fd = f[np.nonzero(np.abs(t) > 1)[0][-1]]
+    expected = 180 + math.degrees(np.angle(t[np.nonzero(np.abs(t) > 1)[0][-1]]))
+    assert 1e6 < fd < 1e8
+    assert pm == pytest.approx(expected, abs=0.5)
+    assert pm < 75  # the downward crossing, not the upward one
