@@ -8,6 +8,7 @@
 * Must reach: resolution 0.2 mV with its residual offset, preamp gain >= 250, az loop phase margin >= 50 deg,
 * input common mode 0.3 to 0.6 V (any: the storage capacitors block it), parked (en = 0) < 50 nA from vdd.
 * out = 1 means V(inp) > V(inn) (replica step above the SC step: keep the bit).
+* status: first working version
 * Ports: inp inn az latch en out vdd vss
 .subckt comp inp inn az latch en out vdd vss
 * Unity feedback while az: the preamp is non-inverting (outp - outn = A (gp - gn)), so outn returns to the

@@ -31,7 +31,7 @@ XA2 w1 n2 z2 ibp w2 ib2 vdd vdd vss cdba
 XA3 p3 w2 n1 ilp w3 ib3 vdd vdd vss cdba
 XCAP z1 z2 csc chold vss caparray
 * --- calibration: replica and SC resistor, phases, comparator
-XPH clk phi1 phi2 latch vdd vss nonovl
+XPH clk enb phi1 phi2 latch vdd vss nonovl
 XTUNE ib4 phi1 phi2 stepb csc chold vrep vsc enb vdd vss tune
 XCMP vrep vsc azb latch enb cmp vdd vss comp
 * --- estimated wire loads (until drawn): the array sits beside the CDBAs; z1, z2, csc and chold run

@@ -5,6 +5,7 @@
 * Must reach: a decision within the strobe pulse (tens of ns) from the preamp's output (common mode 0.45 to
 * 0.8 V, any difference >= a few mV), out = 1 when V(inp) > V(inn), 3 sigma input offset ~12 mV (the
 * preamp's gain of >= 250 divides it), no static current (parked < 50 nA with the preamp).
+* status: first working version
 * Ports: inp inn latch az en out vdd vss
 *   inp, inn   from the preamp's outp, outn
 *   latch      strobe pulse (inside phi2), az, en: logic levels; out: the held decision (vdd = 1)

@@ -1,13 +1,14 @@
 nonovl_tran: phase gaps, latch strobe position and power of the phase generator at 1 MHz
-* Question: from a 1 MHz clock (50% duty, 10 ns edges, through 1 kOhm), are phi1 and phi2 non-overlapping
-* with a gap of 20..50 ns on both edges, does the latch strobe lie wholly inside phi2, and is the power
-* within 0.5 uW?
+* Question: from a 1 MHz clock (50% duty, 10 ns edges, through 1 kOhm), en high, are phi1 and phi2
+* non-overlapping with a gap of a few ns on both edges, does the latch strobe start after phi2 and end
+* before phi1 rises, and is the power within 0.5 uW?
 * Loads: 100 fF on each output, the top of the 30..100 fF of switch gates each output drives (the worst
 * case for edges and power).
 * Measures (the clock period from 3.5 to 4.5 us, after three start-up periods): gaps at vdd/2 crossings, phi2 -> phi1 at the
 * clock's rising edge (gap_rise_ns) and phi1 -> phi2 at its falling edge (gap_fall_ns); the same gaps
 * at 10% of vdd (gap10_*: the time with both switches fully off); latch_lead_ns from phi2's rise to the
-* latch's rise, latch_tail_ns from the latch's fall to phi2's fall (both must be > 0), latch_width_ns;
+* latch's rise, latch_tail_ns from the latch's fall to phi2's fall (the latch falls with phi2, through
+* its own buffer: about -1 ns; it must end before phi1 rises, one gap after phi2 falls), latch_width_ns;
 * power_uw: the block's supply over 2.5..4.5 us (two periods), loads included (the input's charge comes from the
 * bench's clock source and is not counted). Not covered: mismatch, supply noise.
 .param vdd=0.9
@@ -21,7 +22,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VCLK clks vss PULSE(0 {vdd} 0.5u 10n 10n 490n 1u)
 RCLK clks clk 1k
-XNO clk phi1 phi2 latch vdd vss nonovl
+XNO clk vdd phi1 phi2 latch vdd vss nonovl
 CL1 phi1 vss 100f
 CL2 phi2 vss 100f
 CL3 latch vss 100f

@@ -54,3 +54,48 @@ pin (bench fixed: the DAC parks too); then floating cascode gates. Fix so far: p
 gates, 85 nA to 23 nA at ff_hot, still above the 10 nA aim; the remaining path is PMOS mirror gates left
 floating when parked (pull-ups on pd, pbn, pdn not yet added). Run: bench/blocks/cdba_vi.sp, ff_hot.
 
+## cdba: resistance mismatch between cells far above the tracking budget (open)
+Symptom: the effective resistance (Rp + 2 Rw)/copy gain of two CDBAs at the same ib differs by 15 to 19%
+(1 sigma) over 30 fixed seeds at tt, against 0.5% for replica-to-filter tracking. Cause: Rp follows the
+ratios of weak-inversion mirror units of about 1 um2 (about 7% current sigma each with the kit's mismatch
+figures); by group: the followers' diodes and NMOS-to-PMOS legs 11.8%, the ib-to-tail bias chain 7.2%, the z
+copies 6.8%. Attempt: a larger bias chain (up to 100 um2, l = 10 um) broke the other branches' ratios and put
+the buffer lag at 2.4 MHz; reverted. Fix needed: a structure whose ratios do not rest on small weak-inversion
+mirrors (degenerated mirrors, or a trim per cell). Run: bench/blocks/cdba_mc.sp, tt.
+
+## cdba: z offset 17% of ib with p and n idle
+Symptom: z sank 25 nA at tt with no signal. Cause: the wide (9 um) z and zc sinking cascodes have a lower
+threshold, so their sources sat 20 mV above the mirror diodes' drain level and the six sinking units ran 2.7%
+high. Fix: 6.2 um; 0.6 nA (0.45%) at tt. Run: bench/offset.sp (signoff sim, tt).
+
+## cdba: parked current 23 nA at ff_hot
+Symptom: a parked CDBA drew 23 nA at ff_hot against 10 nA. Cause: about 3 nA of leakage in each of seven
+off NMOS paths to vdd; pulling gates to vdd would only feed the same leakage. Fix: a PMOS header that switches
+the cell's own supply (vddi) off when en is low; 3.8 nA. Run: bench/blocks/cdba_vi.sp, ff_hot.
+
+## comparator: gain, margins and offset storage (first cut)
+Symptoms met on the way to the first cut, each at the corner named: two gain stages gave only about 200
+(stage 2 limited by its output resistance; fix: a third stage); 1 um loads on stage 1 cut the az loop margin
+to 16 to 28 degrees (fix: 0.5 um loads); the az switch at ss_cold lost 27 dB at 1.6 MHz (fix: wider switches
+and a higher stored level); stage 3's common mode collapsed at ss_cold (fix: diode and cross-coupled load);
+at ff_hot the PMOS switch leaked the stored difference away within 1 us (fix: a T-switch with its middle nodes
+tied together); parked current 86 nA at ff_hot (fix: a PMOS supply header, 14.6 nA). Open: residual offset
+over mismatch about 80 uV rms at tt against 60 uV at 3 sigma; gain 249 at ff_hot against 250. Run:
+bench/blocks/comp_tran.sp at tt, ss_cold, ff_hot.
+
+## nonovl: the phase generator set the whole circuit's time step
+Symptom: a 40 us transient of the whole circuit took 6.5 minutes; 570 accepted time points a clock cycle.
+Cause: the first phase generator's RC delay lines with current-starved receivers made slow, high-gain edges
+(250 points a microsecond in the block alone), and it ran on after calibration. Fix: static CMOS with
+long-channel inverter delays (gaps of about 2.4 ns, far longer than the switches' turn-off) and an en input
+that stops the phases after calibration (a port added to the architecture's list); 120 points a microsecond
+alone, none after done. The whole circuit still takes about 270 points a cycle during calibration (see the
+pending list, ci_time). Runs: bench/blocks/nonovl_tran.sp, tt; the cal deck in plain ngspice, tt, 12 us.
+
+## startup bench: the reference run's latch sat at its metastable point
+Symptom: the supply current after the ramp differed by 10% (tt) to 40% (ff_hot) from the steady run.
+Cause: the steady run starts from an operating point, which leaves the parked comparator's SR latch at its
+metastable point, drawing crowbar current; the ramped run resolves it. Fix: the bench judges the bias nets
+(terminal, z, buffer, internal bias lines, DAC lines) and prints the supply currents unjudged. Run:
+bench/startup.sp (signoff sim) at tt, ss_cold, ff_hot.
+
