@@ -36,10 +36,10 @@ meas tran vb4 find v(b4) at=300u
 meas tran vb5 find v(b5) at=300u
 meas tran vsup avg v(vdd) from=205u to=265u
 let half = vsup / 2
-let code = (vb0 > half) + 2*(vb1 > half) + 4*(vb2 > half) + 8*(vb3 > half) + 16*(vb4 > half) + 32*(vb5 > half)
+let code = (vb0 gt half) + 2*(vb1 gt half) + 4*(vb2 gt half) + 8*(vb3 gt half) + 16*(vb4 gt half) + 32*(vb5 gt half)
 echo "code = $&code"
 meas tran voor find v(oor) at=300u
-let oor = voor > half
+let oor = voor gt half
 echo "oor = $&oor"
 meas tran isup avg i(vdd) from=205u to=265u
 let power_uw = -isup * vsup * 1e6

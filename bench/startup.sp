@@ -45,7 +45,7 @@ RST step vss 1k
 REN en vss 1k
 CCMP cmp vss 5f
 XDUT iin ihp ibp ilp iref clk b0 b1 b2 b3 b4 b5 az step en cmp vdd vss elbiq
-.save i(bvdd) v(xdut.w1) v(xdut.z1) v(xdut.n1) v(xdut.w2) v(xdut.z2) v(xdut.n2) v(xdut.p3) v(xdut.w3)
+.save i(bvdd) v(xdut.w1) v(xdut.z1) v(iin) v(xdut.w2) v(xdut.z2) v(xdut.n2) v(xdut.p3) v(xdut.w3)
 + v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xdac.g) v(xdut.xa1.nb) v(xdut.xa1.pb) v(xdut.xa1.vref)
 + v(xdut.xa1.nc) v(xdut.xa1.pc) v(xdut.xa1.nx) v(xdut.xa1.vg) v(xdut.xa1.vddi) v(xdut.xa2.nb)
 + v(xdut.xa2.pb) v(xdut.xa2.vref) v(xdut.xa2.nc) v(xdut.xa2.pc) v(xdut.xa2.nx) v(xdut.xa2.vg)
@@ -59,7 +59,7 @@ tran 100n 150u 0 100n uic
 meas tran r_i avg i(bvdd) from=145u to=150u
 meas tran r0 avg v(xdut.w1) from=145u to=150u
 meas tran r1 avg v(xdut.z1) from=145u to=150u
-meas tran r2 avg v(xdut.n1) from=145u to=150u
+meas tran r2 avg v(iin) from=145u to=150u
 meas tran r3 avg v(xdut.w2) from=145u to=150u
 meas tran r4 avg v(xdut.z2) from=145u to=150u
 meas tran r5 avg v(xdut.n2) from=145u to=150u
@@ -100,7 +100,7 @@ tran 100n 60u 0 100n
 meas tran s_i avg i(bvdd) from=55u to=60u
 meas tran s0 avg v(xdut.w1) from=55u to=60u
 meas tran s1 avg v(xdut.z1) from=55u to=60u
-meas tran s2 avg v(xdut.n1) from=55u to=60u
+meas tran s2 avg v(iin) from=55u to=60u
 meas tran s3 avg v(xdut.w2) from=55u to=60u
 meas tran s4 avg v(xdut.z2) from=55u to=60u
 meas tran s5 avg v(xdut.n2) from=55u to=60u

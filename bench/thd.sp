@@ -35,7 +35,7 @@ meas tran vb4 find v(b4) at=199u
 meas tran vb5 find v(b5) at=199u
 meas tran vsup avg v(vdd) from=150u to=199u
 let half = vsup / 2
-let code = (vb0 > half) + 2*(vb1 > half) + 4*(vb2 > half) + 8*(vb3 > half) + 16*(vb4 > half) + 32*(vb5 > half)
+let code = (vb0 gt half) + 2*(vb1 gt half) + 4*(vb2 gt half) + 8*(vb3 gt half) + 16*(vb4 gt half) + 32*(vb5 gt half)
 echo "code = $&code"
 meas tran tdone when v(done)=0.4 rise=1
 wrdata thd_bp.txt i(vbp)

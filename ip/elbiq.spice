@@ -3,7 +3,8 @@
 * Rp = Rn set w0 = 1/(R sqrt(C1 C2)) and are tuned by the 6-bit current DAC. At reset the SAR (outside this
 * macro, rtl/elbiq_sar.sv) searches the code at which the replica CDBA's resistance (tune) equals the
 * 2.5 pF switched-capacitor resistor at the 1 MHz clock, read by the comparator (comp).
-* Signal flow (architecture, signal flow): iin and z3 sum into n1 (design review O1); z1 on C1, w1 drives p1
+* Signal flow (architecture, signal flow): iin and z3 sum into n1, which is the port iin itself (design review
+* O1); z1 on C1, w1 drives p1
 * and p2; z2 on C2, w2 drives n3. Outputs: ihp = zc1 (high-pass), ibp = zc2 (band-pass), ilp = zc3 (low-pass),
 * each a current sunk from its node (keep the node between about 0.3 V and vdd - 0.3 V).
 * Input iin: a current into n1 from a source of at most 0.2 pF (second review case 2; datasheet).
@@ -26,9 +27,9 @@ XDEN en enb vdd vss drv
 * --- bias: the DAC; ib1..ib3 (filter) carry one LSB unit more than ib4 (replica) (design review L2)
 XDAC iref bb0 bb1 bb2 bb3 bb4 bb5 ib1 ib2 ib3 ib4 enb vdd vss idac
 * --- the biquad
-XA1 w1 n1 z1 ihp w1 ib1 vdd vdd vss cdba
+XA1 w1 iin z1 ihp w1 ib1 vdd vdd vss cdba
 XA2 w1 n2 z2 ibp w2 ib2 vdd vdd vss cdba
-XA3 p3 w2 n1 ilp w3 ib3 vdd vdd vss cdba
+XA3 p3 w2 iin ilp w3 ib3 vdd vdd vss cdba
 XCAP z1 z2 csc chold vss caparray
 * --- calibration: replica and SC resistor, phases, comparator
 XPH clk enb phi1 phi2 latch vdd vss nonovl
@@ -40,7 +41,7 @@ CW_Z1 z1 vss 30f
 CW_Z2 z2 vss 30f
 CW_CSC csc vss 30f
 CW_CHOLD chold vss 30f
-CW_N1 n1 vss 15f
+CW_N1 iin vss 15f
 CW_W1 w1 vss 20f
 CW_W2 w2 vss 15f
 CW_IB1 ib1 vss 20f

@@ -99,3 +99,17 @@ metastable point, drawing crowbar current; the ramped run resolves it. Fix: the 
 (terminal, z, buffer, internal bias lines, DAC lines) and prints the supply currents unjudged. Run:
 bench/startup.sp (signoff sim) at tt, ss_cold, ff_hot.
 
+## elbiq: the input port was not wired to n1
+Symptom: the cal run's band-pass output did not move at the input step (-6.49 to -6.42 nA for a 40 nA
+step). Cause: in ip/elbiq.spice the port iin was left unconnected; n1 was an internal net. Fix: n1 is the
+port iin itself (CDBA1's n and CDBA3's z on iin). Run: the cal deck in plain ngspice at tt, reltol 1e-3.
+
+## cal, thd: comparisons in ngspice's control language read as redirection
+Symptom: "code" printed empty and "ambiguous output redirect". Cause: `>` in a `let` line of a control
+block is an output redirection. Fix: `gt`. Run: the cal deck in plain ngspice at tt.
+
+## cal at ff_hot: "Timestep too small" during the calibration (open)
+Symptom: the whole-circuit transient stopped at 138.5 us (bit 2's decision, a comparator strobe edge) with
+"Timestep too small", so no figure. Cause not yet found; the comparator's block bench met the same error at
+its strobe edges. Run: signoff sim cal --corner ff_hot.
+
