@@ -113,3 +113,12 @@ Symptom: the whole-circuit transient stopped at 138.5 us (bit 2's decision, a co
 "Timestep too small", so no figure. Cause not yet found; the comparator's block bench met the same error at
 its strobe edges. Run: signoff sim cal --corner ff_hot.
 
+## cal: "Timestep too small" at a clock edge, and twice the time points (the d_cosim coupling)
+Symptom: two cal runs (ff_hot at 138.5 us, a mismatch sample at tt at 20.5 us) stopped with "Timestep too
+small" 3 ns after a falling clock edge, and the whole circuit took some 270 time points a clock cycle.
+Cause: with XSPICE devices present ngspice lowers trtol to 1 ("Reducing trtol to 1 for xspice 'A'
+devices"); the same 22 us of the failing sample ran clean with the SAR's outputs held by sources. Fix: the
+option xtrtol = 7 keeps the default factor: the failing sample runs through with 3894 time points where it
+had stopped after 7081; KLU besides (2 min 8 s against 2 min 35 s for 22 us). Runs: the failing sample's
+deck (seed 3) in plain ngspice, 22 us, with and without the option.
+
