@@ -26,4 +26,19 @@ the README's table; what is not met is in signoff/pending.
 - After calibration the code is held; the clock keeps running. f0 then drifts with temperature (design review
   L3: about -0.3 to -0.7 %/K at fixed current); recalibrate after a change of temperature.
 
-DATASHEET_FIGURES
+## Figures
+
+See the README's results table for the specification's rows and the runs that made them. Block figures
+(schematic, block benches under bench/blocks, run by scripts/run_block.sh at tt | ss_cold | ff_hot):
+
+| block | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cdba | effective resistance (Rp + 2 Rw)/copy gain at ib = 143 nA | 399.6 kOhm | 407.4 kOhm | 405.7 kOhm |
+| cdba | terminal HD2 at ib/4, ib/2 | 0.12, 0.24 % | 0.08, 0.16 % | 0.15, 0.30 % |
+| cdba | lags p to z, n to z, buffer | 5.0, 4.2, 3.6 MHz | 5.1, 3.7, 3.6 MHz | 4.8, 4.8, 3.4 MHz |
+| cdba | power at ib = 143 nA; parked | 5.99 uW; 0.1 nA | 5.09 uW; 0.004 nA | 7.43 uW; 3.8 nA |
+| idac | ib1 / ib4 at code 27 | 154.6 / 152.9 nA | 137.1 / 135.6 nA | 182.3 / 180.3 nA |
+| idac | own power | 1.10 uW | 0.93 uW | 1.44 uW |
+| comp | resolution (no wrong decision at 0.2 mV) | 0.2 mV | 0.2 mV | 0.2 mV |
+| comp | az loop gain; power on; parked | 308; 5.7 uW; 0.7 nA | 356; 3.4 uW; 0.1 nA | 249; 11.1 uW; 14.6 nA |
+| nonovl | gaps (vdd/2); power at 1 MHz, 100 fF loads | 2.4, 2.5 ns; 0.33 uW | not run | not run |
