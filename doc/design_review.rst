@@ -11,7 +11,8 @@ While the track-and-hold is open the replica's z node carries only its own paras
 CDBA1 has 40 pF on z1. The loop z to w to p to z is then an integrator crossing unity near
 1/(2 pi 400 kOhm Cz), above a MHz for Cz of a few hundred fF, where the buffer, terminal and mirror lags
 eat the margin. Change: a permanent 2.5 pF cap_cmim unit on the replica's z node (tune), which puts the
-crossing near 160 kHz; the loop is one of the stab bench's loop_pm_deg lines.
+crossing near 160 kHz; the loop is one of the stab bench's loop_pm_deg lines (stab_rep): 87.3 degrees at
+tt, 87.8 at ss_cold, 87.1 at ff_hot (signoff sim stab, schematic).
 
 2. Source capacitance at iin
 ----------------------------
@@ -30,11 +31,14 @@ through the replica and comparator, as thd does, and their f0 is measured at the
 ----------------------------
 A class-AB terminal biased through a capacitor and pseudo-resistor has a time constant far longer than a
 trial of the search, so the SAR would compare a resistance that is still moving, and f0 would drift after
-calibration. Change: that route is dropped; the CDBA's odd-symmetric terminal is DC-coupled and settles
-within a trial.
+calibration. Change: that route is dropped; the CDBA's odd-symmetric terminal is DC-coupled (a bulk-driven pair
+drives a push-pull shunt through current mirrors only). A +5% step of ib settled to 1% in about 1.5 us in
+a plain run of the cell at tt that is not among the committed benches; no bench of the project measures
+it yet.
 
 5. Settling of the stored low level
 -----------------------------------
 With 8 low cycles the SC node and the replica keep different shares of the previous step, a few per cent of
-f0. Change: 14 low cycles (188 cycles in all), the same 2.5 pF on the replica's z as on the SC node, and a
-settling line in the f0 budget.
+f0. Change: 14 low cycles (188 cycles in all; tests/rtl/tb_elbiq_sar.sv counts them), the same 2.5 pF on
+the replica's z as on the SC node, and a settling line in the f0 budget, worked out by hand in tune.spice's
+header: the SC step reads about 0.4% low, f0 about 0.4% high (not simulated alone).

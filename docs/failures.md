@@ -121,4 +121,9 @@ devices"); the same 22 us of the failing sample ran clean with the SAR's outputs
 option xtrtol = 7 keeps the default factor: the failing sample runs through with 3894 time points where it
 had stopped after 7081; KLU besides (2 min 8 s against 2 min 35 s for 22 us). Runs: the failing sample's
 deck (seed 3) in plain ngspice, 22 us, with and without the option.
+Still open: in the next whole run (.ci/run on a clean clone) the stops moved but stayed: ss_cold at 80.5 us,
+mismatch samples at 22.5, 88.0, 88.5, 113.5 and 138.0 us, each a few ns after a clock edge. ngspice warns
+"XSPICE time is behind vtime" from the d_cosim instance: the cosimulated logic runs ahead of the analog
+time and cannot follow a rejected step back. Not yet tried to the end: the bridges' own delays, trap
+integration, a digital clock for the SAR.
 
