@@ -32,10 +32,10 @@ listed in signoff/pending, with its reason.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| centre frequency after calibration | 19 to 21 kHz | not measured yet | not measured (run stopped) | not measured yet | cal; see below |
-| Q | 1.7 to 2.3 | not measured yet | not measured (run stopped) | not measured yet | cal |
-| calibration time | at most 200 us | 187.5 us (code 29) | not measured (run stopped) | not measured yet | plain ngspice of bench/cal.sp at tt, reltol 1e-3, before the input was wired |
-| power after calibration, clock running | at most 30 uW at tt | 20.3 uW | (tt only) | (tt only) | the same run |
+| centre frequency after calibration | 19 to 21 kHz | about 20.6 kHz, read by hand (the bench's measure failed, see pending) | not measured (run stopped) | not measured yet | cal; see below |
+| Q | 1.7 to 2.3 | about 1.8, read by hand | not measured (run stopped) | not measured yet | cal |
+| calibration time | at most 200 us | 187.5 us (code 29) | not measured (run stopped) | not measured (run stopped) | cal at tt in .ci/run on a clean clone (commit of 23:19) |
+| power after calibration, clock running | at most 30 uW at tt | 20.26 uW | (tt only) | (tt only) | the same run |
 | band-pass THD at Ibias/4 | at most -40 dB | not measured yet | not measured yet | not measured yet | thd; the terminal's own HD2 at ib/4 is 0.12 / 0.08 / 0.15 % (bench/blocks/cdba_vi.sp) |
 | buffer phase margin | at least 50 deg | 54.4 | 53.7 | 60.4 | signoff sim stab |
 | other loops' phase margin (followers, preamp storing, replica z-w-p-z) | at least 50 deg | 57.9 | 50.9 | 56.3 | signoff sim stab |
