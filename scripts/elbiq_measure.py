@@ -178,7 +178,8 @@ def phase_margin(f, loop):
 
     Where |T| starts above 1, its phase there must be near 0 degrees (negative feedback). At every
     crossing of |T| through 1 (a nested loop may cross upward first and downward later) the margin is
-    180 degrees less the magnitude of the phase, wrapped into (-180, 180]; the smallest is returned.
+    180 degrees less the magnitude of the phase, unwrapped from the lowest frequency (so a lag beyond
+    180 degrees gives a negative margin); the smallest is returned.
     """
     f = np.asarray(f, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -196,8 +197,7 @@ def phase_margin(f, loop):
         l0, l1 = math.log(mag[i]), math.log(mag[i + 1])
         x = l0 / (l0 - l1)
         phase = ph[i] + x * (ph[i + 1] - ph[i])
-        wrapped = (phase + math.pi) % (2 * math.pi) - math.pi
-        margins.append(180.0 - abs(math.degrees(wrapped)))
+        margins.append(180.0 - abs(math.degrees(phase)))
     return min(margins)
 
 

@@ -248,3 +248,13 @@ def test_phase_margin_nested_loop_takes_the_worst_crossing():
     assert 1e6 < fd < 1e8
     assert pm == pytest.approx(expected, abs=0.5)
     assert pm < 75  # the downward crossing, not the upward one
+
+
+def test_phase_margin_lag_beyond_180_is_negative():
+    # Three poles: the phase passes -180 degrees before |T| falls through 1, an unstable loop.
+    f = np.logspace(1, 9, 4001)
+    s = 1j * f
+    t = 1000 / ((1 + s / 1e3) * (1 + s / 1e5) * (1 + s / 2e5))
+    i = np.nonzero(np.abs(t) < 1)[0][0]
+    assert np.degrees(np.unwrap(np.angle(t)))[i] < -180
+    assert m.phase_margin(f, t) < 0
