@@ -5,10 +5,12 @@ ELBIQ cal: the whole circuit calibrates with its SAR, then rings down after a sm
 * Input: a 40 nA current step into iin at 270 us (100 ns edge), through the 0.2 pF source of elbiq_tb.inc.
 * Figures: cal_time_us (done rising minus reset release), code (the held code after done), power_uw (mean
 * supply power from 205 us to 265 us: after done, clock running, replica and comparator parked), and, by the
-* post script, f0_khz and q from the band-pass ring-down: zero crossings give f_d, the log decrement of the
-* extremes gives zeta; f0 = f_d / sqrt(1 - zeta^2), Q = 1 / (2 zeta) (design review O4). The baseline is
-* the mean band-pass current from 260 us to 270 us; the step comes 76 us (2.4 time constants of the
-* band-pass envelope) after done, so that the filter has settled from the search's last trials.
+* post script, f0_khz and q from the band-pass ring-down: a damped sine on a fitted final level, from the
+* first extreme to 380 us, gives w_d and the decay rate sigma; f0 = sqrt(w_d^2 + sigma^2) / 2 pi,
+* Q = 2 pi f0 / 2 sigma (design review O4). The final level is fitted because the band-pass output settles
+* about 1 nA off its pre-step level (a small DC gain through the z outputs' finite conductance). The step
+* comes 76 us (2.4 time constants of the band-pass envelope) after done, so that the filter has settled
+* from the search's last trials.
 * Not covered: noise (devices are silent in transient), drift after calibration (design review L3).
 .include $ROOT/ip/tune.spice
 .include $ROOT/ip/comp.spice

@@ -6,15 +6,13 @@ Each reads the columns that ngspice's `wrdata` writes (x, then one or two column
 a signal with too few swings, or a loop gain with no unity crossing is an error (exit status 1), never
 a zero.
 
-  ringdown FILE T0 [TB]       band-pass step response after time T0 (s): f0_khz and q; the baseline is
-                              the mean from TB (s) to T0, or of all samples before T0
+  ringdown FILE T0             band-pass step response after time T0 (s): f0_khz and q
   thd FILE FREQ PERIODS        tone at FREQ (Hz) over the last PERIODS whole periods: thd_db
   pm FILE NAME [FILE NAME...]  loop gain (complex, Middlebrook's returned ratio): NAME = phase margin,
                                each after a line naming its file; every file must give a margin
 
-Ring-down (design-review O4): zero crossings give the damped frequency f_d; the extremes between them
-give the logarithmic decrement per half period delta; zeta = delta / sqrt(pi^2 + delta^2),
-f0 = f_d / sqrt(1 - zeta^2), Q = 1 / (2 zeta).
+Ring-down (design-review O4): a damped sine on a fitted final level gives the damped frequency w_d and
+the decay rate sigma; f0 = sqrt(w_d^2 + sigma^2) / (2 pi), Q = 2 pi f0 / (2 sigma).
 """
 
 import math
@@ -77,73 +75,93 @@ def _crossings(t, y):
     return np.array(out)
 
 
-def _extreme(t, y, t_a, t_b):
-    """Largest |y| between two crossings, refined by a parabola through its neighbours."""
-    sel = np.nonzero((t > t_a) & (t < t_b))[0]
-    if len(sel) < 3:
-        raise MeasureError("too few points between two zero crossings")
-    i = sel[np.argmax(np.abs(y[sel]))]
-    if 0 < i < len(t) - 1:
-        x0, x1, x2 = t[i - 1], t[i], t[i + 1]
-        y0, y1, y2 = y[i - 1], y[i], y[i + 1]
-        den = (x0 - x1) * (x0 - x2) * (x1 - x2)
-        if den != 0:
-            a = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / den
-            b = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / den
-            if a != 0:
-                xv = -b / (2 * a)
-                if x0 <= xv <= x2:
-                    c = y1 - a * x1 * x1 - b * x1
-                    return abs(a * xv * xv + b * xv + c)
-    return abs(y[i])
+def _fit_damped(tu, yu, sigma0, wd0):
+    """Least-squares fit of y = c + e^(-sigma t) (a cos(wd t) + b sin(wd t)) on a uniform grid.
+
+    c, a and b enter linearly and are solved at each (sigma, wd); those two are found by a grid that
+    zooms on the best point. Returns sigma, wd and the rms residual as a share of the swing's rms.
+    """
+    x = tu - tu[0]
+
+    def resid(sigma, wd):
+        env = np.exp(-sigma * x)
+        basis = np.column_stack((np.ones_like(x), env * np.cos(wd * x), env * np.sin(wd * x)))
+        coef = np.linalg.solve(basis.T @ basis, basis.T @ yu)
+        r = yu - basis @ coef
+        return float(np.dot(r, r)), coef
+
+    s_lo, s_hi = 0.0, 4.0 * sigma0 + 0.5 * wd0
+    w_lo, w_hi = 0.5 * wd0, 1.5 * wd0
+    best = None
+    for _ in range(12):
+        for sigma in np.linspace(s_lo, s_hi, 17):
+            for wd in np.linspace(w_lo, w_hi, 17):
+                err, coef = resid(sigma, wd)
+                if best is None or err < best[0]:
+                    best = (err, sigma, wd, coef)
+        _, sb, wb, _ = best
+        ds, dw = (s_hi - s_lo) / 5, (w_hi - w_lo) / 5
+        s_lo, s_hi = max(0.0, sb - ds), sb + ds
+        w_lo, w_hi = max(0.1 * wd0, wb - dw), wb + dw
+    err, sigma, wd, coef = best
+    swing = yu - coef[0]
+    rel = math.sqrt(err / len(yu)) / max(math.sqrt(np.mean(swing**2)), 1e-300)
+    return sigma, wd, rel
 
 
-def ringdown(t, y, t0, swings=4, t_base=None):
+def ringdown(t, y, t0, swings=4):
     """f0 (Hz) and Q of a band-pass step response that starts at t0.
 
-    The baseline is the mean of y from t_base (default: the first sample) to t0 (a band-pass settles
-    back to it). Uses the first `swings` half periods after t0: crossings for f_d, extremes for the
-    decrement.
+    The response is taken from its first extreme after t0 (where the faster poles have died out) to the
+    end of the record, resampled evenly, and fitted by c + e^(-sigma t)(a cos(w_d t) + b sin(w_d t)).
+    The level c is fitted, not taken from before the step: a band-pass with a small DC gain settles a
+    little away from its pre-step level. f0 = sqrt(w_d^2 + sigma^2) / (2 pi) and Q = 2 pi f0 / (2 sigma)
+    (design-review O4: the damped frequency alone reads 3.2% low at Q = 2). The record must hold at
+    least `swings` half periods after the extreme, the swings must decay, and the fit must leave less
+    than 5% of the swing's rms.
     """
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
-    if t_base is not None and not t_base < t0:
-        raise MeasureError(f"baseline window {t_base:.4g} s does not end before the step at {t0:.4g} s")
-    before = (t < t0) if t_base is None else ((t >= t_base) & (t < t0))
-    if np.count_nonzero(before) < 2:
-        raise MeasureError("no samples before the step to take the baseline from")
-    y = y - np.mean(y[before])
     after = t >= t0
     ta, ya = t[after], y[after]
     if len(ta) < 16:
         raise MeasureError("too few samples after the step")
-    amp = np.max(np.abs(ya))
-    if amp == 0:
+    # First guess of the final level: the mean of the last quarter of the record.
+    level = np.mean(ya[ta >= ta[0] + 0.75 * (ta[-1] - ta[0])])
+    dev = ya - level
+    amp = np.max(np.abs(dev))
+    if not amp > 0:
         raise MeasureError("no response after the step")
     # Ignore sign changes of the first few per cent of the first swing (the step's own edge).
-    keep = np.nonzero(np.abs(ya) > 0.02 * amp)[0]
+    keep = np.nonzero(np.abs(dev) > 0.02 * amp)[0]
     start = ta[keep[0]]
-    zc = _crossings(ta, ya)
+    zc = _crossings(ta, dev)
     zc = zc[zc > start]
-    if len(zc) < swings:
-        raise MeasureError(f"{len(zc)} zero crossings after the step, need {swings}")
-    zc = zc[:swings]
-    half_period = np.mean(np.diff(zc))
-    f_d = 1.0 / (2.0 * half_period)
-    # Extremes: the first swing (from the step to the first crossing) and each half period after.
-    bounds = np.concatenate(([start], zc))
-    ext = np.array([_extreme(ta, ya, bounds[k], bounds[k + 1]) for k in range(len(bounds) - 1)])
-    if np.any(ext <= 0):
-        raise MeasureError("an extreme of zero")
-    # Decrement per half period: slope of ln|extreme| against the half-period index.
-    k = np.arange(len(ext))
-    delta = -np.polyfit(k, np.log(ext), 1)[0]
-    if not delta > 0:
+    if len(zc) < 2:
+        raise MeasureError(f"{len(zc)} crossings of the final level after the step, need 2 or more")
+    wd0 = math.pi / np.mean(np.diff(zc[: swings + 1]))
+    # Fit from the first extreme, between the step and the first crossing.
+    first = np.nonzero((ta > start) & (ta < zc[0]))[0]
+    if len(first) < 3:
+        raise MeasureError("too few points in the first swing")
+    t_fit = ta[first[np.argmax(np.abs(dev[first]))]]
+    halves = (ta[-1] - t_fit) * wd0 / math.pi
+    if halves < swings:
+        raise MeasureError(f"{halves:.2f} half periods after the first extreme, need {swings}")
+    n = 2000
+    tu = t_fit + np.arange(n) * ((ta[-1] - t_fit) / (n - 1))
+    yu = np.interp(tu, ta, ya)
+    # First guess of the decay: the extremes of the first two half periods.
+    e1 = np.max(np.abs(dev[(ta >= t_fit) & (ta < zc[0])]))
+    e2 = np.max(np.abs(dev[(ta > zc[0]) & (ta < zc[1])]))
+    sigma0 = max(math.log(max(e1, 1e-300) / max(e2, 1e-300)), 0.1) * wd0 / math.pi
+    sigma, wd, rel = _fit_damped(tu, yu, sigma0, wd0)
+    if rel > 0.05:
+        raise MeasureError(f"the ring-down is not a damped sine: the fit leaves {100 * rel:.1f}% of the swing")
+    if not sigma > 0:
         raise MeasureError("the swings do not decay: no damping to measure")
-    zeta = delta / math.sqrt(math.pi**2 + delta**2)
-    f0 = f_d / math.sqrt(1.0 - zeta**2)
-    q = 1.0 / (2.0 * zeta)
-    return f0, q
+    w0 = math.hypot(wd, sigma)
+    return w0 / (2 * math.pi), w0 / (2 * sigma)
 
 
 def thd(t, y, freq, periods, harmonics=9):
@@ -205,10 +223,9 @@ def _main(argv):
     if len(argv) < 2:
         raise MeasureError(__doc__)
     cmd = argv[0]
-    if cmd == "ringdown" and len(argv) in (3, 4):
+    if cmd == "ringdown" and len(argv) == 3:
         t, vecs = read_columns(argv[1])
-        t_base = float(argv[3]) if len(argv) == 4 else None
-        f0, q = ringdown(t, vecs[0], float(argv[2]), t_base=t_base)
+        f0, q = ringdown(t, vecs[0], float(argv[2]))
         print(f"f0_khz = {f0 / 1e3:.5g}")
         print(f"q = {q:.5g}")
     elif cmd == "thd" and len(argv) == 4:

@@ -3,7 +3,8 @@
 
 Usage: plot_ringdown.py CAL_BP_TXT T0 TITLE OUT_PNG
 CAL_BP_TXT is the wrdata file of a cal run (time, band-pass current); T0 the step's time (s). The figure
-shows the response from 10 us before the step, with f0 and Q from scripts/elbiq_measure.py's ring-down.
+shows the response from 10 us before the step, about its mean over those 10 us, with f0 and Q from
+scripts/elbiq_measure.py's ring-down fit.
 Needs matplotlib (Debian: python3-matplotlib); not part of the tests.
 """
 import sys
@@ -19,7 +20,7 @@ import elbiq_measure as m  # noqa: E402
 def main(path, t0, title, out):
     t, vecs = m.read_columns(path)
     y = vecs[0]
-    f0, q = m.ringdown(t, y, t0, t_base=t0 - 10e-6)
+    f0, q = m.ringdown(t, y, t0)
     sel = t >= t0 - 10e-6
     base = np.mean(y[(t >= t0 - 10e-6) & (t < t0)])
     fig, ax = plt.subplots(figsize=(6, 3), dpi=100)

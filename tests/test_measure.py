@@ -81,14 +81,34 @@ def test_ringdown_flat_fails():
         m.ringdown(t, np.full_like(t, 1e-9), 100e-6)
 
 
-def test_ringdown_baseline_window():
-    # Calibration leaves the output elsewhere long before the step: the window from t_base ignores it.
+def test_ringdown_level_before_the_step_does_not_matter():
+    # Calibration leaves the output elsewhere before the step; only the response after t0 is read.
     t, y = damped_sine(20e3, 2.0)
-    y = y + np.where(t < 60e-6, 5e-9, 0.0)
-    f, q = m.ringdown(t, y, 100e-6, t_base=80e-6)
+    y = y + np.where(t < 100e-6, 5e-9, 0.0)
+    f, q = m.ringdown(t, y, 100e-6)
     assert f == pytest.approx(20e3, rel=0.003) and q == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("shift", [0.5e-9, -0.5e-9])
+def test_ringdown_settles_off_its_pre_step_level(shift):
+    # A band-pass with a small DC gain ends away from where it started: here by a third of its first
+    # swing (about 1.4 nA), so crossings of the pre-step level run out after two. The fitted level
+    # takes it in either direction.
+    t, y = damped_sine(20e3, 2.0)
+    q0, f0 = 2.0, 20e3
+    tau = np.clip(t - 100e-6, 0, None)
+    y = y + np.where(t >= 100e-6, shift * (1 - np.exp(-2 * math.pi * f0 / (2 * q0) * tau)
+                                           * np.cos(2 * math.pi * f0 * math.sqrt(1 - 1 / 16) * tau)), 0.0)
+    f, q = m.ringdown(t, y, 100e-6)
+    assert f == pytest.approx(f0, rel=0.003) and q == pytest.approx(q0, rel=0.01)
+
+
+def test_ringdown_noise_like_response_fails():
+    rng = np.random.default_rng(7)
+    t = np.linspace(0, 300e-6, 6000)
+    y = np.where(t >= 100e-6, 1e-9 * rng.standard_normal(len(t)), 0.0)
     with pytest.raises(m.MeasureError):
-        m.ringdown(t, y, 100e-6, t_base=120e-6)
+        m.ringdown(t, y, 100e-6)
 
 
 def tone(h2_rel, h3_rel=0.0, freq=20e3, periods=10, phase2=0.7):

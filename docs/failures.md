@@ -127,7 +127,7 @@ mismatch samples at 22.5, 88.0, 88.5, 113.5 and 138.0 us, each a few ns after a 
 time and cannot follow a rejected step back. Not yet tried to the end: the bridges' own delays, trap
 integration, a digital clock for the SAR.
 
-## cal: the ring-down measure ran out of zero crossings at tt (open)
+## cal: the ring-down measure ran out of zero crossings at tt (fixed)
 Symptom: the cal run at tt finished (code 29, 187.5 us, 20.26 uW) but the post script found 2 zero crossings
 after the step, not 4. Cause: the band-pass output does not return to its pre-step level: it settles about
 1 nA lower after the 40 nA step (a DC path to the band-pass output through the finite z output conductance),
@@ -135,4 +135,8 @@ so the decaying swings stop crossing the pre-step baseline. Read by hand about t
 25.3 us, swing ratio about 0.41, f0 about 20.6 kHz, Q about 1.8. Fix to make: take the reference level after
 the ring-down (or fit it) in the ring-down measure, with a known-answer test of a damped sine on a shifted
 final level. Run: cal at tt in .ci/run on a clean clone.
+Fix: the measure now fits c + e^(-sigma t)(a cos w_d t + b sin w_d t) from the first extreme after the step
+to the end of the record, with the level c fitted; f0 = sqrt(w_d^2 + sigma^2) / 2 pi, Q = w0 / 2 sigma.
+Tests: a damped sine whose final level sits a third of its first swing above or below the pre-step level
+(both signs), and noise in place of a ring-down, which must fail.
 

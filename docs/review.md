@@ -11,7 +11,7 @@ SPICE of ip/ with junction areas and estimated wire loads (no block is drawn yet
 | O1 | the port named high-pass was a notch | built: z3 sums into n1 beside iin (ip/elbiq.spice) | the HP response at 0.1 f0, f0 and 10 f0 is not run yet: open |
 | O2 | the SC node was read at a moving instant | built: 2.5 pF hold unit on the SC node, track-and-holds on vrep and vsc opening on phi1's fall, latch fired in phi2, all from nonovl | the cal bench (decisions); vsc and the held samples at every decision are not plotted yet |
 | O3 | output offset storage cannot give the gain | built: input offset storage, preamp gain 308 (tt) in its az loop, 249 at ff_hot (open: 250 needed); residual offset about 80 uV rms at tt (open) | bench/blocks/comp_tran.sp; stab loop_pm_deg (preamp storing) |
-| O4 | the ring-down reads the damped frequency | fixed: f0 = f_d / sqrt(1 - zeta^2) from the log decrement | tests/test_measure.py (synthetic damped sine, 0.3%; ideal biquad deck tests/cases/ideal_biquad.sp) |
+| O4 | the ring-down reads the damped frequency | fixed: a damped sine fitted to the ring-down gives w_d and sigma; f0 = sqrt(w_d^2 + sigma^2) / 2 pi | tests/test_measure.py (synthetic damped sine, 0.3%; ideal biquad deck tests/cases/ideal_biquad.sp) |
 | O5 | the buffer's output resistance and the copy gain were outside the calibration | built: the replica is wired as CDBA1 (w on its own p and a dummy cdba's p), the step into its z | ip/tune.spice; f0 against the ideal formula at each corner is not run yet |
 | L1 | the DAC span could not cover process, temperature and the MIM corner | built: PTAT iref, ib = Ibase (1 + code/64); the final code over MOS corner x cap corner x temperature (a make target) is not built yet: open | bench/blocks/idac_dc.sp |
 | L2 | the search truncates on the target's side | built: ib1..ib3 carry one LSB unit more than ib4 (ratio error under 0.005% against (65 + code)/(64 + code)) | bench/blocks/idac_dc.sp at tt, ss_cold, ff_hot |
