@@ -32,23 +32,22 @@ listed in signoff/pending, with its reason.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | run | source |
 |---|---|---|---|---|---|---|
-| centre frequency after calibration | 19 to 21 kHz | about 20.6 kHz, read by hand from that cal run's band-pass record (the bench's measure failed, see pending) | not measured (run stopped) | not measured (run stopped) | cal in .ci/run on a clean clone (commit of 23:19); see below | schematic |
-| Q | 1.7 to 2.3 | about 1.8, read by hand from the same record | not measured (run stopped) | not measured (run stopped) | the same cal runs | schematic |
-| calibration time | at most 200 us | 187.5 us (code 29) | not measured (run stopped) | not measured (run stopped) | cal at tt in .ci/run on a clean clone (commit of 23:19) | schematic |
-| power after calibration, clock running | at most 30 uW at tt | 20.26 uW | (tt only) | (tt only) | the same run | schematic |
+| centre frequency after calibration | 19 to 21 kHz | 20.70 kHz (code 29) | no figure (run stops) | no figure (run stops) | signoff sim cal --corner tt; the other corners in .ci/run | schematic |
+| Q | 1.7 to 2.3 | 1.86 | no figure (run stops) | no figure (run stops) | the same cal runs | schematic |
+| calibration time | at most 200 us | 187.5 us | no figure (run stops) | no figure (run stops) | the same cal runs | schematic |
+| power after calibration, clock running | at most 30 uW at tt | 20.26 uW | (tt only) | (tt only) | the same cal run at tt | schematic |
 | band-pass THD at Ibias/4 | at most -40 dB | not measured yet | not measured yet | not measured yet | thd; the terminal's own HD2 at ib/4 is 0.12 / 0.08 / 0.15 % (bench/blocks/cdba_vi.sp) | schematic |
 | buffer phase margin | at least 50 deg | 54.4 | 53.7 | 60.4 | signoff sim stab | schematic |
 | other loops' phase margin (followers, preamp storing, replica z-w-p-z) | at least 50 deg | 57.9 | 50.9 | 56.3 | signoff sim stab | schematic |
 | start-up from a supply ramp | 1 | 1 | 1 | 1 | signoff sim startup | schematic |
 | centre frequency over 20 mismatch samples | 19 to 21 kHz | unmet by analysis: the CDBA's resistance differs by 15 to 19% (1 sigma) between cells | | | bench/blocks/cdba_mc.sp | schematic |
-| z offset, 3 sigma (stretch) | 5% | 0.28% nominal; about 250% over 6 samples | 11.2% nominal | -13.5% nominal | signoff sim offset | schematic |
+| z offset, 3 sigma (stretch) | 5% | 0.28% nominal; 227% (3 sigma of 30 samples, .ci/run) | 11.2% nominal | -13.5% nominal | signoff sim offset | schematic |
 
-The whole-circuit runs with the SAR in d_cosim are the weak point of this first cut: each takes about 20
-minutes, and several stop with "Timestep too small" a few ns after a clock edge (docs/failures.md), so the
-centre frequency and Q of the calibrated circuit are not yet measured by the bench itself (the tt
-figures above are read by hand). The filter alone at code 27 (a
-plain ngspice run of the three CDBAs, the DAC and the capacitor array at tt, schematic) rang down at about 20 kHz with
-Q near 1.9.
+The whole-circuit runs are the weak point of this first cut: each takes about 20 minutes, and at ss_cold,
+ff_hot and in several mismatch samples ngspice stops with "Timestep too small" a few ns after a clock edge,
+so those runs give no figure (docs/failures.md; the same deck with no XSPICE device stops the same way).
+f0 and Q come from the band-pass ring-down after a 40 nA input step, by a damped sine fitted on a fitted
+final level (scripts/elbiq_measure.py).
 
 ## Using it
 

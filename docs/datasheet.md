@@ -26,6 +26,16 @@ the README's table; what is not met is in signoff/pending.
 - After calibration the code is held; the clock keeps running. f0 then drifts with temperature (design review
   L3: about -0.3 to -0.7 %/K at fixed current); recalibrate after a change of temperature.
 
+## Main curve
+
+![band-pass ring-down after calibration at tt](img/ringdown_tt.png)
+
+The band-pass output current after a 40 nA input step, 76 us after calibration ended (code 29), at tt,
+0.9 V, 27 C; schematic. f0 = 20.70 kHz and Q = 1.86 from a damped sine fitted on a fitted final level; the
+output settles about 1.4 nA off its pre-step level (a small DC gain through the z outputs' finite
+conductance). Made by `make plots` (scripts/plot_ringdown.py on the cal run at tt, signoff sim cal
+--corner tt); the PNG is generated and committed with its generator.
+
 ## Figures
 
 See the README's results table for the specification's rows and the runs that made them. Block figures

@@ -113,7 +113,7 @@ Symptom: the whole-circuit transient stopped at 138.5 us (bit 2's decision, a co
 "Timestep too small", so no figure. Cause not yet found; the comparator's block bench met the same error at
 its strobe edges. Run: signoff sim cal --corner ff_hot.
 
-## cal: "Timestep too small" at a clock edge, and twice the time points (the d_cosim coupling)
+## cal: "Timestep too small" at a clock edge, and twice the time points (open)
 Symptom: two cal runs (ff_hot at 138.5 us, a mismatch sample at tt at 20.5 us) stopped with "Timestep too
 small" 3 ns after a falling clock edge, and the whole circuit took some 270 time points a clock cycle.
 Cause: with XSPICE devices present ngspice lowers trtol to 1 ("Reducing trtol to 1 for xspice 'A'
@@ -126,6 +126,30 @@ mismatch samples at 22.5, 88.0, 88.5, 113.5 and 138.0 us, each a few ns after a 
 "XSPICE time is behind vtime" from the d_cosim instance: the cosimulated logic runs ahead of the analog
 time and cannot follow a rejected step back. Not yet tried to the end: the bridges' own delays, trap
 integration, a digital clock for the SAR.
+Further runs (the failing decks of signoff sim run alone in plain ngspice, at tt, ff_hot and mismatch
+samples; each stop repeats exactly on rerunning the same deck):
+- d_cosim's output delay 100 ns (so no output falls due inside the analog step in progress), a 10 ps
+  bridge delay, a digital clock for the SAR (d_osc) in place of the bridged clock, and the SAR's clock and
+  cmp moved 150 to 200 ns away from the analog edges: each moved the stops, none removed them.
+- The same deck with no XSPICE device at all (the SAR's outputs as sources) also stopped, at 80.0 us, 4.4
+  ns after a rising edge, "trouble with node clk". So the stop is in the analog solution, not in d_cosim.
+- Options, each on one or more of the failing decks: itl4 = 50 and gmin = 1e-10 stopped at the same or a
+  nearby edge; reltol = 1e-3 stopped at 7.2 us at tt ("trouble with node iin"); rshunt = 1e12, vntol =
+  1e-5 and trap integration each ran through some decks and stopped in others; Sparse in place of KLU was
+  not run to the end. None is taken: none removed the stops.
+- The SAR clocked 200 ns after the macro's edge changed the calibration itself: the tt run ended at code 34
+  and 21.6 kHz. Most likely cause: the preamplifier's offset storage ends when az falls, and az then fell
+  300 ns into phi1 rather than at the edge, while the held levels are still moving. The logic's outputs
+  must change at the edge, as the SAR's flip-flops do in silicon; that bench was dropped. A design note
+  follows: az and step are not retimed by the phases inside the macro, so the result leans on the logic's
+  clock-to-output delay being short against the non-overlap gap.
+- The bench as committed (the clock bridged into d_cosim, gear, KLU, xtrtol 7) runs through at tt: code
+  29, 187.5 us, f0 20.70 kHz, Q 1.86, 20.26 uW (signoff sim cal --corner tt). ss_cold stops at 80.5 us,
+  as in the .ci/run before.
+Open: the cause. Each stop is a few ns after a clock edge, while the phase generator switches, and repeats
+exactly on rerunning; Newton then fails at every step down to 1e-18 s. With 20 fF of wire load on clk the
+deck with no XSPICE device ran past the stop at 80.0 us (not yet to the end). Not yet tried: that load in
+the whole bench over every corner, the kit's models with rfmode = 1, softer phase edges.
 
 ## cal: the ring-down measure ran out of zero crossings at tt (fixed)
 Symptom: the cal run at tt finished (code 29, 187.5 us, 20.26 uW) but the post script found 2 zero crossings
