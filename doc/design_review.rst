@@ -19,7 +19,9 @@ tt, 87.8 at ss_cold, 87.1 at ff_hot (signoff sim stab, schematic).
 z3 returns into n1, so n1 is inside the biquad's loop and every capacitance on it (the z3 drains, the
 wiring, the user's source) adds a lag. A pole at 400 kHz costs 0.05 rad of the 0.04 rad budget and pushes
 Q to about 2.4. Change: n1 and z1 are lines of the lag budget; the datasheet limits the source at iin to
-0.2 pF, and the cal bench drives iin through 0.2 pF.
+0.2 pF, and the cal bench drives iin through 0.2 pF; with it the calibrated filter rings down at Q = 1.86
+at tt (signoff sim cal --corner tt, schematic; limits 1.7 to 2.3). The other corners give no Q yet: their
+whole-circuit runs stop (signoff/pending).
 
 3. Model compared at the model's code
 -------------------------------------

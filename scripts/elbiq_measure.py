@@ -109,7 +109,7 @@ def _fit_damped(tu, yu, sigma0, wd0):
     return sigma, wd, rel
 
 
-def ringdown(t, y, t0, swings=4):
+def ringdown(t, y, t0, swings=3):
     """f0 (Hz) and Q of a band-pass step response that starts at t0.
 
     The response is taken from its first extreme after t0 (where the faster poles have died out) to the

@@ -69,6 +69,14 @@ def test_ringdown_q_factor_two_apart():
     assert q2 / q1 == pytest.approx(2.0, rel=0.02)
 
 
+def test_ringdown_low_f0_in_the_cal_window():
+    # The cal bench records 110 us after the step: a filter calibrated far too low (14 kHz) must still
+    # give its figure, so that the row reads a miss rather than no value.
+    t, y = damped_sine(14e3, 1.9, t_end=210e-6)
+    f, q = m.ringdown(t, y, 100e-6)
+    assert f == pytest.approx(14e3, rel=0.003) and q == pytest.approx(1.9, rel=0.01)
+
+
 def test_ringdown_too_short_fails():
     t, y = damped_sine(20e3, 2.0, t_end=130e-6)
     with pytest.raises(m.MeasureError):

@@ -36,11 +36,11 @@ listed in signoff/pending, with its reason.
 | Q | 1.7 to 2.3 | 1.86 | no figure (run stops) | no figure (run stops) | the same cal runs | schematic |
 | calibration time | at most 200 us | 187.5 us | no figure (run stops) | no figure (run stops) | the same cal runs | schematic |
 | power after calibration, clock running | at most 30 uW at tt | 20.26 uW | (tt only) | (tt only) | the same cal run at tt | schematic |
-| band-pass THD at Ibias/4 | at most -40 dB | not measured yet | not measured yet | not measured yet | thd; the terminal's own HD2 at ib/4 is 0.12 / 0.08 / 0.15 % (bench/blocks/cdba_vi.sp) | schematic |
+| band-pass THD at Ibias/4 | at most -40 dB | -52.0 dB (code 29) | no figure (run stops) | no figure (run stops) | thd in .ci/run; at Ibias/2 (stretch) -47.1 dB at tt | schematic |
 | buffer phase margin | at least 50 deg | 54.4 | 53.7 | 60.4 | signoff sim stab | schematic |
 | other loops' phase margin (followers, preamp storing, replica z-w-p-z) | at least 50 deg | 57.9 | 50.9 | 56.3 | signoff sim stab | schematic |
 | start-up from a supply ramp | 1 | 1 | 1 | 1 | signoff sim startup | schematic |
-| centre frequency over 20 mismatch samples | 19 to 21 kHz | unmet by analysis: the CDBA's resistance differs by 15 to 19% (1 sigma) between cells | | | bench/blocks/cdba_mc.sp | schematic |
+| centre frequency over 20 mismatch samples | 19 to 21 kHz | unmet: 7 samples finished, 14.3 to 26.2 kHz (Q 0.89 to 1.87); 13 runs stopped. The CDBA's resistance differs by 15 to 19% (1 sigma) between cells | (tt only) | (tt only) | cal in .ci/run; bench/blocks/cdba_mc.sp | schematic |
 | z offset, 3 sigma (stretch) | 5% | 0.28% nominal; 227% (3 sigma of 30 samples, .ci/run) | 11.2% nominal | -13.5% nominal | signoff sim offset | schematic |
 
 The whole-circuit runs are the weak point of this first cut: each takes about 20 minutes, and at ss_cold,
@@ -76,6 +76,7 @@ On a fresh machine each of these does all of its set-up (Debian packages by name
   comparator in Icarus), then `signoff run` on every configuration in signoff/, then the pending list. CI
   (`.ci/run`) runs this.
 - `make bench B=stab CORNER=ss_cold`: one bench at one corner while designing.
+- `make plots`: the datasheet's ring-down plot from a cal run at tt (needs Matplotlib, which set-up installs).
 - `scripts/run_block.sh bench/blocks/cdba_vi.sp RUNDIR [tt|ss_cold|ff_hot]`: a block bench in plain ngspice.
 
 ## Where things are

@@ -148,8 +148,10 @@ samples; each stop repeats exactly on rerunning the same deck):
   as in the .ci/run before.
 Open: the cause. Each stop is a few ns after a clock edge, while the phase generator switches, and repeats
 exactly on rerunning; Newton then fails at every step down to 1e-18 s. With 20 fF of wire load on clk the
-deck with no XSPICE device ran past the stop at 80.0 us (not yet to the end). Not yet tried: that load in
-the whole bench over every corner, the kit's models with rfmode = 1, softer phase edges.
+deck with no XSPICE device ran past the stop at 80.0 us, to 99.5 us, where it was stopped by hand. In
+the whole bench the same load did not help: tt stopped at 24.5 us, ss_cold at 121.5 us, two mismatch
+samples at 26.5 and 27.5 us ("trouble with node iin", "xdut.bb0"), so it is not taken. Not yet tried: the kit's models
+with rfmode = 1, softer phase edges.
 
 ## cal: the ring-down measure ran out of zero crossings at tt (fixed)
 Symptom: the cal run at tt finished (code 29, 187.5 us, 20.26 uW) but the post script found 2 zero crossings
@@ -163,4 +165,11 @@ Fix: the measure now fits c + e^(-sigma t)(a cos w_d t + b sin w_d t) from the f
 to the end of the record, with the level c fitted; f0 = sqrt(w_d^2 + sigma^2) / 2 pi, Q = w0 / 2 sigma.
 Tests: a damped sine whose final level sits a third of its first swing above or below the pre-step level
 (both signs), and noise in place of a ring-down, which must fail.
+
+## cal: a mismatch sample calibrated far too low gave no figure (fixed)
+Symptom: in .ci/run, mismatch sample 11 finished its cal run, but the ring-down measure stopped with "3.42
+half periods after the first extreme, need 4", so the row read no value where it should read a miss.
+Cause: the record holds 110 us after the step; at 14 kHz that is under four half periods from the first
+extreme. Fix: three half periods are enough for the fit (it uses the whole record either way); sample 11
+then reads 14.32 kHz, Q 1.87. Test: a 14 kHz damped sine in a 110 us record (tests/test_measure.py).
 
