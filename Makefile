@@ -5,7 +5,7 @@
 #   make test     the project's own tests only (measurements, the SAR against an ideal comparator)
 #   make bench B=cal CORNER=tt   one bench at one corner while designing
 #   make signoff  every configuration in signoff/, whole
-#   make plots    the datasheet's ring-down plot from a cal run at tt (docs/img/ringdown_tt.png)
+#   make plots    the datasheet's ring-down plot from a cal run at tt (doc/img/ringdown_tt.png)
 SHELL := /bin/bash
 PY    := /usr/bin/python3
 COSIM := build/cosim/elbiq_sar_cosim.so
@@ -56,7 +56,7 @@ check: setup all test signoff pending
 plots: setup all
 	signoff sim signoff/elbiq.toml cal --corner tt --samples 0 --out build/plots
 	cd scripts && $(PY) plot_ringdown.py ../build/plots/spec/cal/tt/cal_bp.txt 270e-6 \
-	  "cal at tt, schematic (signoff sim cal --corner tt)" ../docs/img/ringdown_tt.png
+	  "cal at tt, schematic (signoff sim cal --corner tt)" ../doc/img/ringdown_tt.png
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ Second review of the plan: cases that held
 
 The cases below were found by reading the plan and the specification; each entry says in short what fails,
 what the project changed, and which run or row shows it. The first review's findings (C1, O1 to O5, L1 to L4,
-B1 to B3) and their status are in the project's review table (docs/review.md).
+B1 to B3) and their status are in the project's review table (doc/review.md).
 
 1. Replica loop z-w-p-z
 -----------------------

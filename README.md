@@ -45,7 +45,7 @@ listed in signoff/pending, with its reason.
 
 The whole-circuit runs are the weak point of this first cut: each takes about 20 minutes, and at ss_cold,
 ff_hot and in several mismatch samples ngspice stops with "Timestep too small" a few ns after a clock edge,
-so those runs give no figure (docs/failures.md; the same deck with no XSPICE device stops the same way).
+so those runs give no figure (doc/failures.md; the same deck with no XSPICE device stops the same way).
 f0 and Q come from the band-pass ring-down after a 40 nA input step, by a damped sine fitted on a fitted
 final level (scripts/elbiq_measure.py).
 
@@ -57,7 +57,7 @@ final level (scripts/elbiq_measure.py).
   step and en drive the macro, its cmp input comes from it. Calibration ends 188 clock cycles after reset
   release (done rises); oor flags a code of 0 or 63.
 - The source at iin may add at most 0.2 pF to node n1: n1 lies inside the biquad's loop, and more capacitance
-  there moves Q (docs/datasheet.md).
+  there moves Q (doc/datasheet.md).
 
 ## Tools this project needs
 
@@ -89,4 +89,4 @@ On a fresh machine each of these does all of its set-up (Debian packages by name
 | scripts/ | the project's measurements (ring-down, THD, phase margin), set-up, the block-bench runner |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
 | tests/ | known-answer tests of the measurements, the SAR's Icarus bench, test decks in tests/cases |
-| docs/ | review table, design failures, datasheet; doc/design_review.rst: the second review's cases |
+| doc/ | review tables (review.md, design_review.rst), design failures, datasheet and its plots (img/), the CDBA matching analysis (cdba_matching.md) |

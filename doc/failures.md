@@ -173,3 +173,37 @@ Cause: the record holds 110 us after the step; at 14 kHz that is under four half
 extreme. Fix: three half periods are enough for the fit (it uses the whole record either way); sample 11
 then reads 14.32 kHz, Q 1.87. Test: a 14 kHz damped sine in a 110 us record (tests/test_measure.py).
 
+
+## cal at ss_cold and ff_hot: the PWL clock runs them through, and shows the calibration wrong there (open)
+Symptom: with the clock written as PWL with a corner every 1 ns along each 10 ns edge (architecture's
+measured remedy for the stops), the cal run went through to its end at ss_cold and at ff_hot, 23 min of one
+core each, where the pulse clock stops with "Timestep too small". What it then showed: at ss_cold every
+decision went cmp = 0, the search ended at code 0 with oor set, and the band-pass rang too slowly for the
+ring-down measure (2.44 half periods after the first extreme in the record; no f0); power 11.6 uW. At ff_hot
+the search ended at code 11, f0 21.52 kHz (over the 21 kHz limit), Q 1.81, cal_time 187.5 us, 24.0 uW.
+Cause: ss_cold is design review R3 (the tune cell, below); ff_hot is R1, V1 and R2 (the comparator stores and
+decides on moving levels, the code lands above the centring code). Not taken into the committed bench yet:
+with every whole-circuit run going through to its end, the 29 runs of .ci/run would take about 29 x 21 min of
+one core, past CI's 120-minute limit at the present 188 cycles and device count; it lands with the shorter
+calibration. Runs: signoff sim cal --corner ss_cold and --corner ff_hot, the bench with that clock.
+
+## tune: the replica's step never meets the SC step at ss_cold (open)
+Symptom: a protocol bench of the tune cell alone (ib from a DAC-like source, 9 low and 8 high cycles a
+code, the cell built from cdba's sub-blocks with a one-terminal dummy and 3.5 pF on the replica's z) gave
+at tt an equal-step code of 29.4, but at ss_cold the replica's held step fell as the code rose (61, 58, 52 mV
+at codes 0, 32, 63) while the SC step rose (78, 96, 112 mV): no crossing, as R3 saw in the whole circuit.
+Cause found so far: both steps are about 2.5 times (ib/2) x 400 kOhm, so the step sinks carry about 2.5 x ib/2
+and drive the replica's follower into compression at ss_cold. First suspect, the sinks mirrored from the ib
+pin above the cell's series switch: moving them onto the cell's diode barely changed it. Second suspect, not
+yet run: the sinks (l = 40 um) and their diode (l = 4 um) differ in length, and the threshold's length
+dependence becomes a current ratio of several in weak inversion. Fix to run: the step sources and sinks at
+their diode's own length, the step checked against (ib/2) x 400 kOhm. The cell change is not taken.
+
+## cdba: mismatch between cells, analysed group by group (open)
+Symptom: R5, Reff differs by 15 to 19% between two cells. Cause: the kit's threshold mismatch in the
+weak-inversion unit mirrors on Reff's path (the ib-to-tail chain, the followers' diode-to-shunt ratios, the z
+copies), which accounts for the measured group shares within 10 to 30%; sizing at a fixed pole cannot close a
+factor of 12 to 20 (doc/cdba_matching.md, arithmetic from the kit's mismatch figures, nothing simulated).
+Fix chosen, not built yet: the terminal current taken from the pair's drains through cascodes with no
+diode-to-copy ratio, and a large, slow ib-to-tail chain. No attempt cell is built, so this is not one of the
+three attempts.
