@@ -62,6 +62,10 @@ figures); by group: the followers' diodes and NMOS-to-PMOS legs 11.8%, the ib-to
 copies 6.8%. Attempt: a larger bias chain (up to 100 um2, l = 10 um) broke the other branches' ratios and put
 the buffer lag at 2.4 MHz; reverted. Fix needed: a structure whose ratios do not rest on small weak-inversion
 mirrors (degenerated mirrors, or a trim per cell). Run: bench/blocks/cdba_mc.sp, tt.
+Analysis, group by group from the kit's mismatch figures (doc/cdba_matching.md, arithmetic, nothing simulated):
+the threshold mismatch of those weak-inversion units accounts for the measured group shares within 10 to 30%,
+and sizing at a fixed pole cannot close a factor of 12 to 20. Fix chosen, not built yet: the terminal current
+taken from the pair's drains through cascodes with no diode-to-copy ratio, and a large, slow ib-to-tail chain.
 
 ## cdba: z offset 17% of ib with p and n idle
 Symptom: z sank 25 nA at tt with no signal. Cause: the wide (9 um) z and zc sinking cascodes have a lower
@@ -173,9 +177,8 @@ Cause: the record holds 110 us after the step; at 14 kHz that is under four half
 extreme. Fix: three half periods are enough for the fit (it uses the whole record either way); sample 11
 then reads 14.32 kHz, Q 1.87. Test: a 14 kHz damped sine in a 110 us record (tests/test_measure.py).
 
-
 ## cal at ss_cold and ff_hot: the PWL clock runs them through, and shows the calibration wrong there (open)
-Symptom: with the clock written as PWL with a corner every 1 ns along each 10 ns edge (architecture's
+Symptom: with the clock written as PWL with a corner every 1 ns along each 10 ns edge (design review R4's
 measured remedy for the stops), the cal run went through to its end at ss_cold and at ff_hot, 23 min of one
 core each, where the pulse clock stops with "Timestep too small". What it then showed: at ss_cold every
 decision went cmp = 0, the search ended at code 0 with oor set, and the band-pass rang too slowly for the
@@ -198,12 +201,3 @@ pin above the cell's series switch: moving them onto the cell's diode barely cha
 yet run: the sinks (l = 40 um) and their diode (l = 4 um) differ in length, and the threshold's length
 dependence becomes a current ratio of several in weak inversion. Fix to run: the step sources and sinks at
 their diode's own length, the step checked against (ib/2) x 400 kOhm. The cell change is not taken.
-
-## cdba: mismatch between cells, analysed group by group (open)
-Symptom: R5, Reff differs by 15 to 19% between two cells. Cause: the kit's threshold mismatch in the
-weak-inversion unit mirrors on Reff's path (the ib-to-tail chain, the followers' diode-to-shunt ratios, the z
-copies), which accounts for the measured group shares within 10 to 30%; sizing at a fixed pole cannot close a
-factor of 12 to 20 (doc/cdba_matching.md, arithmetic from the kit's mismatch figures, nothing simulated).
-Fix chosen, not built yet: the terminal current taken from the pair's drains through cascodes with no
-diode-to-copy ratio, and a large, slow ib-to-tail chain. No attempt cell is built, so this is not one of the
-three attempts.
