@@ -6,17 +6,43 @@
 #   make bench B=cal CORNER=tt   one bench at one corner while designing
 #   make signoff  every configuration in signoff/, whole
 #   make plots    the datasheet's ring-down plot from a cal run at tt (doc/img/ringdown_tt.png)
+#   make f0-code  f0 and Q of the band-pass against the forced code by .ac at tt, ss_cold and ff_hot, and
+#                 the code that centres 20 kHz (design review R2); build/f0_code/f0_code.csv and .png
+#   make dac-range  the final code against 4..59 over MOS x cap corner x 0 and 70 C and 20 seeds (design review R9)
+#   make decisions  the cal run at each corner: every decision's held residue against cmp (doc/img/decisions.png)
+#   make crossings  each block's shortest bench at corners that cross the named ones, three runs at a time
+#                 (design review R7); build/crossings/crossings.csv, recorded in doc/crossings.md
+#   make clk-inc  write the benches' clock, bench/clk_1mhz.inc, from scripts/clk_inc.py
+#   make layout   draw the capacitor array (build/layout/caparray.gds) with the kit's PCells
+#   make layout-png  the drawn array as doc/img/caparray.png
 SHELL := /bin/bash
 PY    := /usr/bin/python3
+PDK_ROOT ?= /opt/pdk
+GDS   := build/layout/caparray.gds
 COSIM := build/cosim/elbiq_sar_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= cal
 CORNER ?= tt
+# the specification's three named corners, for the sweeps that run at each
+CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup main check test test-py test-rtl bench signoff pending plots clean
+.PHONY: all clk-inc setup main check test test-py test-rtl bench signoff pending plots layout layout-png clean
 
-all: $(COSIM)
+all: $(COSIM) $(GDS)
+
+layout: $(GDS)
+
+clk-inc:
+	$(PY) scripts/clk_inc.py > bench/clk_1mhz.inc
+
+$(GDS): layout/caparray.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd out=$@ -r layout/caparray.py
+	test -s $@
+
+layout-png: $(GDS)
+	$(PY) scripts/plot_caparray.py $(GDS) doc/img/caparray.png
 
 $(COSIM): rtl/elbiq_sar.sv bench/cosim/elbiq_sar_cosim.v
 	rm -rf build/cosim && mkdir -p build/cosim
@@ -28,8 +54,14 @@ $(COSIM): rtl/elbiq_sar.sv bench/cosim/elbiq_sar_cosim.v
 setup:
 	bash scripts/setup.sh
 
+# the cal run in the background; its log's progress lines (one a trial code, from the SAR's d_cosim wrapper)
+# are shown as they come, then signoff's figures
 main: setup all
-	signoff sim signoff/elbiq.toml cal --corner tt --samples 0
+	@rm -rf build/main build/main.log; mkdir -p build
+	@signoff sim signoff/elbiq.toml cal --corner tt --samples 0 --out build/main > build/main.log 2>&1 & sim=$$!; \
+	  echo "make main: calibrating the whole circuit at tt (11 to 14 minutes of one core)"; \
+	  tail --pid=$$sim -n +1 -F build/main/spec/cal/tt/run.log 2>/dev/null | grep --line-buffered '^elbiq_sar:'; \
+	  wait $$sim; rc=$$?; cat build/main.log; exit $$rc
 
 test: test-py test-rtl
 
@@ -55,8 +87,82 @@ check: setup all test signoff pending
 
 plots: setup all
 	signoff sim signoff/elbiq.toml cal --corner tt --samples 0 --out build/plots
-	cd scripts && $(PY) plot_ringdown.py ../build/plots/spec/cal/tt/cal_bp.txt 270e-6 \
-	  "cal at tt, schematic (signoff sim cal --corner tt)" ../doc/img/ringdown_tt.png
+	cd scripts && $(PY) plot_ringdown.py ../build/plots/spec/cal/tt/cal_bp.txt 212e-6 \
+	  "cal at tt: schematic, caparray extracted" ../doc/img/ringdown_tt.png
+
+F0_DECK ?= bench/blocks/f0_code.sp
+F0_PY   ?= scripts/f0_code.py
+F0_DIR  ?= build/f0_code
+
+.PHONY: f0-code $(CORNERS:%=f0-code-%)
+
+f0-code: $(CORNERS:%=f0-code-%)
+	$(PY) $(F0_PY) $(F0_DIR) $(CORNERS)
+	cp $(F0_DIR)/f0_code.png doc/img/f0_code.png
+
+# one ngspice run a corner (make -j3 f0-code runs them side by side); a failed operating point is printed
+# by the script as failed at its code, so the run's exit status does not stop the others
+$(CORNERS:%=f0-code-%): f0-code-%:
+	@rm -rf $(F0_DIR)/$* && mkdir -p $(F0_DIR)
+	@s=$$SECONDS; bash scripts/run_block.sh $(F0_DECK) $(F0_DIR)/$* $* > $(F0_DIR)/$*.out 2>&1 \
+	  || echo "f0-code: ngspice at $* exited with $$?, see $(F0_DIR)/$*/f0_code.log"; \
+	  echo "f0-code: $* ran in $$((SECONDS - s)) s"
+
+.PHONY: decisions $(CORNERS:%=decisions-%)
+decisions: $(CORNERS:%=decisions-%)
+	$(PY) scripts/elbiq_measure.py decisions $(foreach c,$(CORNERS),build/decisions/$(c)/spec/cal/$(c)/run.log)
+	cd scripts && $(PY) plot_decisions.py ../doc/img/decisions.png $(foreach c,$(CORNERS),$(c) ../build/decisions/$(c)/spec/cal/$(c)/run.log)
+
+# the cal run's own verdict does not stop the table: a run that gave no row still prints its decisions
+$(CORNERS:%=decisions-%): decisions-%: all
+	-signoff sim signoff/elbiq.toml cal --corner $* --samples 0 --out build/decisions/$*
+
+DR_DECK  ?= bench/blocks/dac_range.sp
+DR_PY    ?= scripts/dac_range.py
+DR_DIR   ?= build/dac_range
+DR_GRID  := $(foreach m,tt ss ff,$(foreach c,typ wcs bcs,$(foreach t,0 70,$(m)_$(c)_$(t))))
+DR_NAMED := tt ss_cold ff_hot
+DR_SEEDS := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+DR_MC    := $(foreach c,$(DR_NAMED),$(foreach s,$(DR_SEEDS),$(c)_seed$(s)))
+DR_RUNS  := $(DR_GRID) $(DR_NAMED) $(DR_MC)
+
+.PHONY: dac-range $(DR_RUNS:%=dac-range-%)
+
+dac-range: $(DR_RUNS:%=dac-range-%)
+	$(PY) $(DR_PY) $(DR_DIR) $(DR_RUNS)
+
+# one ngspice run a corner or seed (make -j3 dac-range runs three side by side); a run that gives no figure
+# fails the script, not the other runs
+$(DR_RUNS:%=dac-range-%): dac-range-%:
+	@rm -rf $(DR_DIR)/$* && mkdir -p $(DR_DIR)
+	@s=$$SECONDS; c=$*; seed=; case $$c in *_seed*) seed=$${c##*_seed}; c=$${c%_seed*};; esac; \
+	  sh scripts/run_block.sh $(DR_DECK) $(DR_DIR)/$* $$c $$seed > $(DR_DIR)/$*.out 2>&1 \
+	  || echo "dac-range: ngspice at $* exited with $$?, see $(DR_DIR)/$*/dac_range.log"; \
+	  echo "dac-range: $* ran in $$((SECONDS - s)) s"
+
+# the crossings: ss_cold (slow and cold at 0.85 V), ff_bcs_70_0.85 (fast and hot at 0.85 V), ss_bcs_0_0.85 and
+# ff_wcs_70_1.0 (the passives against the transistors), beside ff_hot; MOS_CAP_TEMP_VDD as run_block.sh
+XS_DIR     ?= build/crossings
+XS_BENCHES := f0_code comp_tran tune_step cdba_vi idac_dc nonovl_tran
+XS_CORNERS := ss_cold ff_hot ss_bcs_0_0.85 ff_bcs_70_0.85 ff_wcs_70_1.0
+XS_RUNS    := $(foreach b,$(XS_BENCHES),$(foreach c,$(XS_CORNERS),$(b)@$(c)))
+
+.PHONY: crossings crossings-runs $(XS_RUNS:%=crossings-%)
+
+# three runs side by side whatever -j says (the cores are shared); the summary fails on a run that gave no figure
+crossings:
+	$(MAKE) -j3 crossings-runs
+	$(PY) scripts/crossings.py $(XS_DIR) $(subst @,/,$(XS_RUNS))
+
+crossings-runs: $(XS_RUNS:%=crossings-%)
+
+# one ngspice run a bench and corner in XS_DIR/BENCH/CORNER, with its exit status and its wall, user and
+# system seconds
+$(XS_RUNS:%=crossings-%): crossings-%:
+	@r=$*; b=$${r%@*}; c=$${r#*@}; d=$(XS_DIR)/$$b/$$c; rm -rf $$d && mkdir -p $$d; TIMEFORMAT='%R %U %S'; \
+	  { time sh scripts/run_block.sh bench/blocks/$$b.sp $$d $$c > $$d/run.out 2>&1; } 2> $$d/seconds; rc=$$?; \
+	  echo $$rc > $$d/exit_status; \
+	  echo "crossings: $$b at $$c exited $$rc, wall user system $$(cat $$d/seconds) s"
 
 clean:
 	rm -rf build

@@ -1,7 +1,9 @@
 * elbiq_tb.inc: the surroundings of the whole circuit, shared by the cal, thd and thd_half decks.
 * Each deck includes this file, defines sar_model (d_cosim, path under $ROOT) and drives iin.
-* - Supply {vdd}; 1 MHz clock with 10 ns edges and the active-low reset, both through 1 kOhm (the logic's
-*   output impedance); reset released at 5.5 us, mid-cycle.
+* - Supply {vdd}; 1 MHz clock with 10 ns edges (clk_1mhz.inc): during the calibration a PWL with a corner
+*   every 1 ns along each edge (design review R4: ngspice then crosses the first gate's threshold in small
+*   steps), after done the same edges with only their two ends; the active-low reset; both through 1 kOhm
+*   (the logic's output impedance); reset released at 5.5 us, mid-cycle.
 * - iref: a PTAT reference current I0 T / 300.15 K (I0 = 100 nA), as a bandgap core supplies it, behind
 *   100 MOhm || 0.5 pF.
 * - iin: the deck's source feeds node iin; here its impedance, 0.2 pF (the most the datasheet allows,
@@ -12,8 +14,7 @@
 *   into the macro's buffers; cmp loaded by 5 fF (the logic's input pin).
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VCLK clks 0 pulse(0 {vdd} 1u 10n 10n 490n 1u)
-RCLK clks clk 1k
+.include clk_1mhz.inc
 VRST rsts 0 pwl(0 0 5.5u 0 5.51u {vdd})
 RRST rsts rst_n 1k
 BIREF iref vss I = 100n*(temper+273.15)/300.15

@@ -22,7 +22,8 @@ ELBIQ stab: loop gains of the CDBA's buffers and followers, the preamplifier whi
 *   stab_pre.txt     loop_pm_deg    preamplifier in its storage phase (az = 1), differential loop, inputs
 *                                   on 2 pF held nodes, loaded by the StrongARM
 *   stab_rep.txt     loop_pm_deg    replica loop z-w-p-z of tune with the track-and-hold open (phi2): z on
-*                                   its permanent 2.5 pF, w to its own p and one dummy p (second review case 1)
+*                                   its permanent 3.5 pF, w to its own p and one dummy follower (second review
+*                                   case 1)
 * Also printed: each terminal's input impedance at 20 kHz (magnitude in kOhm and phase in degrees), for
 * the Q budget (design review B1).
 * Not covered: the large-signal behaviour of the loops (the cal and thd benches run them).
@@ -128,15 +129,17 @@ XLAT5 o5p o5n vss vdd vdd l5 vdd vss strongarm
 * ---------------- loop 6: replica z-w-p-z, track-and-hold open ---------------------------------------
 BI6 vdd ib6 I = 100n*(temper+273.15)/300.15*(1 + 28/64)
 R6 ib6 vss 100Meg
-XR6 p6 n6 z6 zc6 w6 ib6 vdd vdd vss cdba
+* the replica as tune builds it: cdba's sub-blocks, its p follower and one dummy follower on p6, the loop
+* broken between the buffer's output w6 and p6
+XRBI6 ib6 vdd nb6 pb6 vref6 nc6 pc6 nx6 vg6 vddi6 vdd vss cdba_bias
+XRFP6 p6 p6 dap6 dbp6 pdp6 vref6 vg6 pb6 nc6 pc6 vddi6 vss cdba_fol
+XRFN6 n6 n6 dan6 dbn6 pdn6 vref6 vg6 pb6 nc6 pc6 vddi6 vss cdba_fol
+XRCP6 z6 vdd dbp6 dan6 pdp6 dbn6 nc6 pc6 vddi6 vss cdba_copy
+XRB6 z6 w6 w6 nb6 pb6 nx6 vddi6 vss cdba_buf
+XDF6 p6 p6 dda6 ddb6 dpd6 vref6 vg6 pb6 nc6 pc6 vddi6 vss cdba_fol
 VINJ6 p6 w6 dc 0 ac 1
 IINJ6 0 p6 dc 0 ac 0
-XC66 z6 vss cap_cmim w=40.8u l=40.8u
-RZC6 zc6 vcm 10k
-BI6D vdd ib6d I = 100n*(temper+273.15)/300.15*(1 + 28/64)
-R6D ib6d vss 100Meg
-XD6 p6 n6d z6d zc6d w6d ib6d vdd vdd vss cdba
-XC6D z6d vss cap_cmim w=81.6u l=81.6u
+XC66 z6 vss cap_cmim w=48.3u l=48.3u
 CW6 p6 vss 20f
 
 * ---------------- terminal impedance at 20 kHz: p and n of one CDBA, as used ---------------------------

@@ -4,10 +4,10 @@ ELBIQ thd: band-pass THD at f0 after calibration, peak input a quarter of the fo
 * The search: the SAR (rtl/elbiq_sar.sv) in d_cosim runs the calibration through the replica and the
 * comparator, as in the cal bench; this deck reads no other bench's result (design review B3).
 * Surroundings (clock, reset, PTAT reference, source and loads): bench/elbiq_tb.inc. The clock keeps running.
-* Tone: starts at 200 us (after done at about 194 us) at a zero crossing; its peak is 0.25 of the follower
+* Tone: starts at 140 us (after done at about 136 us) at a zero crossing; its peak is 0.25 of the follower
 * bias at the code the search reached, Ibias = I0 T/300.15 (1 + (code + 1)/64) (the DAC's law for ib1..ib3),
 * with the code read from the SAR's outputs.
-* Figure (post script): thd_db over the last 4 periods (500 to 700 us, after 300 us = 9 time constants of the
+* Figure (post script): thd_db over the last 4 periods (360 to 560 us, after 220 us = 7 time constants of the
 * band-pass envelope), harmonics 2 to 9 of the band-pass current against the fundamental.
 * Not covered: noise, the tone at frequencies other than 20 kHz.
 .include $ROOT/ip/tune.spice
@@ -19,21 +19,28 @@ ELBIQ thd: band-pass THD at f0 after calibration, peak input a quarter of the fo
 BIIN vss iin I = frac * 100n*(temper+273.15)/300.15
 + * (1 + (1 + u(v(b0)-v(vdd)/2) + 2*u(v(b1)-v(vdd)/2) + 4*u(v(b2)-v(vdd)/2) + 8*u(v(b3)-v(vdd)/2)
 + + 16*u(v(b4)-v(vdd)/2) + 32*u(v(b5)-v(vdd)/2)) / 64)
-+ * sin(2*pi*20k*(time-200u)) * u(time-200u)
++ * sin(2*pi*20k*(time-140u)) * u(time-140u)
 
 .save v(done) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) i(vbp) v(vdd)
-.tran 100n 700u 0 100n
+.tran 100n 560u 0 100n
 
 .control
 set num_threads=1
+* the operating point and the first 2 us with [spice]'s truncation-error factor 7 (ss_cold's transient
+* operating point fails with 14); from 2 us on 14, about 13% fewer Newton iterations with the same
+* figures at the three corners (doc/profile.md, recommendation 3)
+stop when time > 2u
 run
-meas tran vb0 find v(b0) at=199u
-meas tran vb1 find v(b1) at=199u
-meas tran vb2 find v(b2) at=199u
-meas tran vb3 find v(b3) at=199u
-meas tran vb4 find v(b4) at=199u
-meas tran vb5 find v(b5) at=199u
-meas tran vsup avg v(vdd) from=150u to=199u
+delete all
+option xtrtol=14 trtol=14
+resume
+meas tran vb0 find v(b0) at=139u
+meas tran vb1 find v(b1) at=139u
+meas tran vb2 find v(b2) at=139u
+meas tran vb3 find v(b3) at=139u
+meas tran vb4 find v(b4) at=139u
+meas tran vb5 find v(b5) at=139u
+meas tran vsup avg v(vdd) from=100u to=139u
 let half = vsup / 2
 let code = (vb0 gt half) + 2*(vb1 gt half) + 4*(vb2 gt half) + 8*(vb3 gt half) + 16*(vb4 gt half) + 32*(vb5 gt half)
 echo "code = $&code"

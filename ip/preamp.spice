@@ -1,28 +1,3 @@
-* preamp: the comparator's preamplifier with input offset storage (design review O3).
-* Three fully differential gain stages behind two 2 pF storage capacitors. While az = 1 the amplifier is in
-* unity feedback (the outputs, wired by the parent to fbp/fbn, reach the gates gp/gn through transmission
-* gates) and the storage capacitors take up the input levels plus the amplifier's own offset; when az falls
-* the gates float and the amplifier sees only the change of V(inp) - V(inn) since then.
-* Must reach: gain >= 250 (3 sigma StrongARM offset 15 mV / (0.3 x 0.2 mV)), az loop phase margin >= 50 deg
-* with the storage capacitors floating on held samples, an open-loop response fast against the 12 us
-* comparison (no memory of the early part of a step), storage capacitors >= 2 pF, parked < 50 nA.
-* Every stage: NMOS pair, PMOS diode + cross-coupled load. Gain (1+a)/(1-a) x (gm ratio) is set by the
-* width ratio a of cross to diode device, the common mode by the diodes (fast and the same at every corner).
-* Stage 1: a = 0.75, 1 uA a side, gain ~5.3; stage 2: a = 0.76, 1 uA a side, gain ~5; both fast, the az
-* loop's non-dominant poles (> 20 MHz). Stage 3: a = 0.9, 0.1 uA a side, gain ~11: its output drives the
-* storage capacitors through the switches in az (the loop's dominant pole) and the StrongARM in the
-* comparison (open-loop time constant ~0.5 us).
-* Bias: rhigh from vdd into an NMOS diode (about 0.65 uA at tt); en = 0 opens a PMOS supply header.
-* Measured (comp_tran, Middlebrook at the feedback port, inputs floating on 2.5 pF): DC gain 308 / 356 / 249
-* at tt / ss_cold / ff_hot, phase margin 60 / 52 / 59 deg. Residual input offset over mismatch: about 80 uV
-* rms (8 samples a corner, comp_tran), above the 20 uV rms the resolution needs: not yet met.
-* Loop break: the feedback inputs fbp/fbn are ports. The parent wires fbp = outn and fbn = outp (the
-* amplifier is non-inverting: outp - outn = +A (gp - gn)); a bench injects there to read the az loop.
-* status: first working version
-* Ports: inp inn fbp fbn outp outn az en vdd vss
-*   inp, inn   comparator inputs (left plates of the storage capacitors); outp, outn to the latch
-*   fbp, fbn   feedback inputs, reached by the gates gp, gn while az = 1
-*   az, en     logic levels (vdd = 1)
 .subckt preamp inp inn fbp fbn outp outn az en vdd vss
 * --- logic: inverted az and en for the transmission gates and the park switches
 XIAZP azb az vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -59,6 +34,8 @@ XHDR vdda enb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.
 * --- bias: I = (vdd - Vgs)/R, R = 1360 ohm/sq x 300/0.46 = 0.89 MOhm: 0.65 uA at tt (0.45 to 1.1 uA over the
 * corners); en = 0 also opens the resistor's PMOS switch and grounds the mirror gate.
 XPEN rtop enb vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 300 um: the second rank of holds keeps tracks away, so the open-loop 0.5 us suffices; at 90 um (3.3x the
+* current) the az loop's margin fell to 44 deg (stab at tt)
 XRB rtop nb vss rhigh w=0.5u l=300u
 * Diode 2u/2u: long for matching of the tail copies, weak-moderate inversion at 0.65 uA.
 XMB nb nb vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u

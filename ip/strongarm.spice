@@ -1,25 +1,13 @@
-* strongarm: the comparator's decision stage. A StrongARM latch (NMOS input pair, clock high = evaluate)
-* fired by the strobe, followed by a NAND SR latch so that out holds the decision until the next strobe.
-* The strobe is gated inside: it fires only while en = 1 and az = 0 (no kickback into the preamp's
-* offset-storage loop, no switching power when parked).
-* Must reach: a decision within the strobe pulse (tens of ns) from the preamp's output (common mode 0.45 to
-* 0.8 V, any difference >= a few mV), out = 1 when V(inp) > V(inn), 3 sigma input offset ~12 mV (the
-* preamp's gain of >= 250 divides it), no static current (parked < 50 nA with the preamp).
-* status: first working version
-* Ports: inp inn latch az en out vdd vss
-*   inp, inn   from the preamp's outp, outn
-*   latch      strobe pulse (inside phi2), az, en: logic levels; out: the held decision (vdd = 1)
-.subckt strongarm inp inn latch az en out vdd vss
-* --- strobe gating: clk = latch AND en AND NOT az (NAND3 then inverter); minimum logic devices
-XIAZP azb az vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XIAZN azb az vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.subckt strongarm inp inn latch arm en out vdd vss
+* STROBE GATING
+* latch AND en AND arm (arm: az and step both low)
 XG1PA clkb latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XG1PB clkb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XG1PC clkb azb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XG1PC clkb arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * Series NMOS stack of three: 0.6u each so that the pull-down matches one 0.3u device at about 0.5x.
 XG1NA clkb latch g1a vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XG1NB g1a en g1b vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XG1NC g1b azb vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XG1NC g1b arm vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * Clock driver: drives the tail and four reset switches (~10 fF).
 XCKP clk clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCKN clk clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

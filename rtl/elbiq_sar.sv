@@ -1,24 +1,9 @@
-// elbiq_sar: successive-approximation search and sequencer of ELBIQ's calibration.
-//
-// At reset release it wakes the replica and comparator (en = 1) at the mid code 100000 and waits
-// SETTLE_CYCLES for bias, replica and SC node to settle. Then, for each bit from the MSB down, it sets
-// the trial bit, holds az = 1 with the step low for LOW_CYCLES (the preamplifier stores its offset and
-// both held low levels), then az = 0 with the step high for HIGH_CYCLES, and at the end of the last high
-// cycle keeps the bit if cmp = 1 (the replica's step is larger than the switched-capacitor step: its
-// resistance is still above Rsc, the bias current too small) and clears it otherwise. After the LSB it
-// raises done, parks the replica and comparator (en = 0) and holds the code; oor flags a final code of
-// 0 or 63, the ends of the DAC's range.
-//
-// Everything is counted in cycles of the 1 MHz calibration clock. Total: 32 + 6 x (14 + 12) = 188
-// cycles, against the specification's 200 us.
-//
-// Ports: clk, rst_n (asynchronous, active low), cmp (the comparator's held decision), code[5:0], az,
-// step, en, done, oor.
+// The successive-approximation search and sequencer of ELBIQ's calibration, counted in clock cycles.
 
 module elbiq_sar #(
-    parameter int SETTLE_CYCLES = 32,  // replica, SC node and bias after reset release
-    parameter int LOW_CYCLES    = 14,  // step low, az high: store offset and low levels
-    parameter int HIGH_CYCLES   = 12   // step high: the decision taken at its end
+    parameter int SETTLE_CYCLES = 22,  // replica, SC node and bias after reset release
+    parameter int LOW_CYCLES    = 9,   // step low, az high: store offset and low levels
+    parameter int HIGH_CYCLES   = 8    // step high, az low: both steps settle
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -31,11 +16,12 @@ module elbiq_sar #(
     output logic       oor
 );
 
-  typedef enum logic [1:0] {
-    S_SETTLE = 2'd0,
-    S_LOW    = 2'd1,
-    S_HIGH   = 2'd2,
-    S_DONE   = 2'd3
+  typedef enum logic [2:0] {
+    S_SETTLE = 3'd0,
+    S_LOW    = 3'd1,
+    S_HIGH   = 3'd2,
+    S_DECIDE = 3'd3,  // step low, az low: the one strobe of the bit, on the held high levels
+    S_DONE   = 3'd4
   } state_t;
 
   state_t     state;
@@ -57,6 +43,7 @@ module elbiq_sar #(
       case (state)
         S_SETTLE: begin
           en <= 1'b1;
+          az <= 1'b1;
           if (count == 6'd0) begin
             state <= S_LOW;
             count <= 6'(LOW_CYCLES - 1);
@@ -78,23 +65,26 @@ module elbiq_sar #(
         end
         S_HIGH: begin
           if (count == 6'd0) begin
-            step <= 1'b0;
-            // Decide the bit under trial: keep it while the current is still too small.
-            code[bit_i] <= cmp;
-            if (bit_i == 3'd0) begin
-              state <= S_DONE;
-              en    <= 1'b0;
-              done  <= 1'b1;
-              oor   <= ({code[5:1], cmp} == 6'd0) || ({code[5:1], cmp} == 6'd63);
-            end else begin
-              state            <= S_LOW;
-              count            <= 6'(LOW_CYCLES - 1);
-              az               <= 1'b1;
-              bit_i            <= bit_i - 3'd1;
-              code[bit_i-3'd1] <= 1'b1;  // the next trial bit
-            end
+            state <= S_DECIDE;
+            step  <= 1'b0;
           end else begin
             count <= count - 6'd1;
+          end
+        end
+        S_DECIDE: begin
+          // Keep the bit under trial while the current is still too small.
+          code[bit_i] <= cmp;
+          if (bit_i == 3'd0) begin
+            state <= S_DONE;
+            en    <= 1'b0;
+            done  <= 1'b1;
+            oor   <= ({code[5:1], cmp} == 6'd0) || ({code[5:1], cmp} == 6'd63);
+          end else begin
+            state            <= S_LOW;
+            count            <= 6'(LOW_CYCLES - 1);
+            az               <= 1'b1;
+            bit_i            <= bit_i - 3'd1;
+            code[bit_i-3'd1] <= 1'b1;  // the next trial bit
           end
         end
         default: begin  // S_DONE: code held, replica and comparator parked

@@ -10,6 +10,8 @@ a zero.
   thd FILE FREQ PERIODS        tone at FREQ (Hz) over the last PERIODS whole periods: thd_db
   pm FILE NAME [FILE NAME...]  loop gain (complex, Middlebrook's returned ratio): NAME = phase margin,
                                each after a line naming its file; every file must give a margin
+  decisions LOG [LOG...]       the cal deck's decision lines: each bit's held residue against cmp, and the
+                               decisions wrong by more than 0.1 mV (a table, not a row)
 
 Ring-down (design-review O4): a damped sine on a fitted final level gives the damped frequency w_d and
 the decay rate sigma; f0 = sqrt(w_d^2 + sigma^2) / (2 pi), Q = 2 pi f0 / (2 sigma).
@@ -17,6 +19,7 @@ the decay rate sigma; f0 = sqrt(w_d^2 + sigma^2) / (2 pi), Q = 2 pi f0 / (2 sigm
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -219,6 +222,31 @@ def phase_margin(f, loop):
     return min(margins)
 
 
+_DECISION = re.compile(r"^decision bit (\d) held x_uv (\S+) cmp ([01])\s*$")
+
+
+def decisions(text, bits=6, band_uv=100.0):
+    """The cal deck's decision lines: (bit, held residue in uV, cmp) from the MSB down, and the wrong ones.
+
+    A decision is wrong when cmp disagrees with the sign of the held residue by more than band_uv (cmp = 1
+    means the replica's step is the larger: residue above zero)."""
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("decision"):
+            continue
+        hit = _DECISION.match(line.strip())
+        if not hit:
+            raise MeasureError(f"unparsed decision line: {line.strip()!r}")
+        x = float(hit.group(2))
+        if not math.isfinite(x):
+            raise MeasureError(f"decision with no residue: {line.strip()!r}")
+        rows.append((int(hit.group(1)), x, int(hit.group(3))))
+    if [r[0] for r in rows] != list(range(bits - 1, -1, -1)):
+        raise MeasureError(f"want decisions of bits {bits - 1} down to 0, found {[r[0] for r in rows]}")
+    wrong = [r for r in rows if (r[1] > band_uv and r[2] == 0) or (r[1] < -band_uv and r[2] == 1)]
+    return rows, wrong
+
+
 def _main(argv):
     if len(argv) < 2:
         raise MeasureError(__doc__)
@@ -239,6 +267,14 @@ def _main(argv):
         for path, name, pm in results:
             print(f"loop {path}:")
             print(f"{name} = {pm:.4g}")
+    elif cmd == "decisions" and len(argv) >= 2:
+        for path in argv[1:]:
+            with open(path, errors="replace") as fh:
+                rows, wrong = decisions(fh.read())
+            print(f"decisions {path}:")
+            for bit, x, c in rows:
+                print(f"  bit {bit}: held residue {x / 1e3:+.4f} mV, cmp {c}")
+            print(f"  wrong beyond 0.1 mV: {len(wrong)}")
     else:
         raise MeasureError(f"unknown call: {' '.join(argv)}\n{__doc__}")
 
@@ -246,6 +282,6 @@ def _main(argv):
 if __name__ == "__main__":
     try:
         _main(sys.argv[1:])
-    except (MeasureError, ValueError) as exc:
+    except (MeasureError, ValueError, OSError) as exc:
         print(f"elbiq_measure: error: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -286,3 +286,42 @@ def test_phase_margin_lag_beyond_180_is_negative():
     i = np.nonzero(np.abs(t) < 1)[0][0]
     assert np.degrees(np.unwrap(np.angle(t)))[i] < -180
     assert m.phase_margin(f, t) < 0
+
+
+def decision_log(rows):
+    return "\n".join(f"decision bit {b} held x_uv {x} cmp {c}" for b, x, c in rows) + "\n"
+
+
+def test_decisions_known_answer():
+    rows = [(5, 2000.0, 1), (4, -1500.0, 0), (3, 40.0, 0), (2, -30.0, 1), (1, 800.0, 1), (0, -250.0, 0)]
+    got, wrong = m.decisions("noise line\n" + decision_log(rows))
+    assert got == rows
+    assert wrong == []
+
+
+def test_decisions_wrong_either_sign():
+    rows = [(5, 2000.0, 1), (4, -1500.0, 0), (3, 400.0, 0), (2, -300.0, 1), (1, 80.0, 0), (0, -90.0, 1)]
+    got, wrong = m.decisions(decision_log(rows))
+    assert [w[0] for w in wrong] == [3, 2]
+    # the same residues with the wrong decisions the other way round
+    rows2 = [(5, -2000.0, 1), (4, 1500.0, 0), (3, 400.0, 1), (2, -300.0, 0), (1, 80.0, 0), (0, -90.0, 1)]
+    got, wrong = m.decisions(decision_log(rows2))
+    assert [w[0] for w in wrong] == [5, 4]
+
+
+def test_decisions_bad_input_fails():
+    good = [(5, 1.0, 1), (4, 1.0, 1), (3, 1.0, 1), (2, 1.0, 1), (1, 1.0, 1), (0, 1.0, 1)]
+    with pytest.raises(m.MeasureError):
+        m.decisions(decision_log(good[:5]))
+    with pytest.raises(m.MeasureError):
+        m.decisions(decision_log(good).replace("cmp 1\n", "cmp x\n", 1))
+    with pytest.raises(m.MeasureError):
+        m.decisions(decision_log(good).replace("x_uv 1.0", "x_uv nan", 1))
+    with pytest.raises(m.MeasureError):
+        m.decisions("")
+
+
+def test_decisions_cli_missing_file_fails(tmp_path):
+    r = subprocess.run([sys.executable, SCRIPT, "decisions", str(tmp_path / "none.log")],
+                       capture_output=True, text=True)
+    assert r.returncode != 0

@@ -23,4 +23,17 @@ module elbiq_sar_cosim (
   );
 
   assign dout = {oor, done, en, step, az, code};
+
+  // Progress for `make main`: a line at each new trial code and at done, with the clock cycle after reset
+  // release. Bench-side only; the SAR itself prints nothing.
+  integer cycle = 0;
+  reg [6:0] shown = 7'h7f;
+  always @(posedge din[2]) begin
+    cycle <= din[1] ? cycle + 1 : 0;
+    if (din[1] && {done, code} != shown) begin
+      if (done) $display("elbiq_sar: cycle %0d: done, code %0d, oor %0d", cycle, code, oor);
+      else      $display("elbiq_sar: cycle %0d: trial code %0d", cycle, code);
+      shown <= {done, code};
+    end
+  end
 endmodule

@@ -201,3 +201,234 @@ pin above the cell's series switch: moving them onto the cell's diode barely cha
 yet run: the sinks (l = 40 um) and their diode (l = 4 um) differ in length, and the threshold's length
 dependence becomes a current ratio of several in weak inversion. Fix to run: the step sources and sinks at
 their diode's own length, the step checked against (ib/2) x 400 kOhm. The cell change is not taken.
+
+## comp: an RC-delayed az stopped the whole-circuit run at every corner tried
+Symptom: with az retimed inside the comparator (rhigh 120 um into 1 pF of cap_cmim, then two inverters, so
+that the preamplifier's storage ended about 250 ns after the holds close), the cal run with the PWL clock
+and 130 cycles stopped with "Timestep too small" at tt at 81.22 us and at ss_cold at 45.32 us: each 0.22 and
+0.32 us after a rising edge that starts LOW, where the slow ramp crossed the first inverter's threshold.
+Cause: the ramp has no breakpoints, so ngspice takes long steps on it and the inverter's output flips inside
+one step; with the kit's OSDI devices Newton then fails from the last iterate, as at the clock edges (tools
+notes). Fix: no analog delay. A second rank of track-and-holds in tune (tracking the held first rank in
+phi2, holding through phi1) feeds the comparator, so its inputs stand still through the half-cycle before
+each edge where az changes, and az and step change at the SAR's edge (architecture, calibration timing: the
+second-rank alternative). Runs: signoff sim cal --corner tt and --corner ss_cold with the RC delay.
+
+## tune: the step sinks carried 2.7 times ib/2
+Symptom: both held steps about 2.5 times (ib/2) x 400 kOhm at tt (73 mV at code 32 against 29 mV), no
+crossing at ss_cold. A .op of the cell (tune_op.sp, phi1 and phi2 both high, step low, code 32, tt) gave
+205 nA in each sink at ib = 150 nA: 2.74 x ib/2.
+Cause: the sinks (w=5u l=40u) mirrored the ib diode (w=1u l=4u). The kit's lv NMOS threshold falls with
+length (a 10u/10u unit sits at Vgs 0.118 V at 75 nA, tt), and weak inversion turns that threshold step
+into a current ratio of 2.7. l = 40 um is also outside the model's stated range (L 0.13 to 10 um, the
+header of the kit's lv MOS model file).
+Fix: a step diode of its own, built from the sinks' own unit (24 units w=4u l=10u in series), fed ib/2,
+with the sinks the same stacks; the sources four of pb's own units in series. Runs: tune_op.sp at tt,
+ss_cold, ff_hot; tune_step.sp at the three corners.
+
+## tune: a long-unit step diode settles in tens of microseconds
+Symptom: a diode and two sinks of 24 series units (2u/10u) fed 75 nA, stepped to 50 nA: 9.45 us later the
+sinks still carried 63.8 nA (55% of the step left; time constant about 16 us; char24.sp, tt). From
+power-up the gate would slew at ib/2 over some 12 pF, 70 us to its level, past the 22 settling cycles.
+Cause: matching to 0.3% needs a long total length; gate capacitance over the diode's gm is then about
+5 us a stack, and three stacks share the node.
+Fix: a follower (NMOS w=40u l=2u, ng=4, biased at 4 ib from nb) drives the gates, the diode closes the
+loop through it, 3.0 pF on the diode's drain for the loop's phase margin.
+
+## tune: the gate follower starved the step diode's feed at ss_cold
+Symptom: with the follower at w=10u l=2u the diode's drain sat at 0.76 V at ss_cold, code 63 (0.844 V on
+vddi); the two series PMOS units feeding it went into triode and the diode carried 0.47 ib instead of
+ib/2 (tune_op.sp, ss_cold). A w=10u l=10u follower sat higher still (0.77 V, 0.44 ib): body effect at the
+source's 0.47 V outweighs the long unit's lower threshold.
+Fix: the follower at w=40u l=2u, ng=4 (four times lower density): drain 0.63 V at ss_cold, code 63, the
+diode back at 0.51 ib.
+
+## tune: the SC reference sat 50 to 60 mV under the replica's level
+Symptom: vrf 0.30 V at tt against vref 0.36 V (tune_step, code 32); with the sinks near their knee the
+two sinks then differed by 0.15 to 0.32% at tt from the drain-voltage difference alone (tune_op.sp).
+Cause: XMRF is the pair's replica at the pair's density but with its gate on vss, where the pair's gates
+sit at vg, about 50 mV higher.
+Fix: XMRF at 4 times the pair's density (w=16u l=1u): vrf within 4 to 10 mV of the replica's z at the
+corners, the sinks' systematic difference under 0.1%.
+
+## tune: sinks of 2u/10u units left saturation at ff_hot
+Symptom: at ff_hot the replica's z sits at 0.27 to 0.30 V, and a stack of 24 units 2u/10u at 115 nA
+needs about 0.35 V to come within 0.5% of its saturated current (char24.sp); the two sinks then differed
+by 0.34% for 10 mV between their nodes (tune_op.sp, ff_hot).
+Fix: units of 4u/10u (half the inversion level): 0.06 to 0.10% for the same 4 to 10 mV.
+
+## tune: the SC and track-and-hold switches were nearly off at ss_cold
+Symptom: at ss_cold, with the step current right (0.51 ib in each sink, matched to 0.03%), both held steps
+grew almost linearly over the 8 high cycles (replica 1.0 to 9.7 mV, SC 4.1 to 34 mV at code 32) and never
+crossed (tune_step.sp, ss_cold). In one cell's waveforms (tune_bias.sp, ss_cold) vrep crept towards zr by
+about 0.1 mV per 40 ns of track, and Csc stayed 46 mV away from vrf through phi2.
+Cause: minimum switches (NMOS 0.5u/0.13u, PMOS 1u/0.13u) with both terminals at 0.36 to 0.42 V on a
+0.85 V supply at 0 C: 3.7 MOhm and 9.7 MOhm at 0.40 V (sw.sp, ss_cold), a time constant of about 10 us on
+the 4 pF of a hold and its storage capacitor, against a 0.49 us phase.
+Fix: every SC and track-and-hold switch NMOS 4u/0.5u, PMOS 8u/0.5u (the kit's lv threshold is lower at
+0.5 um than at 0.13 um): 6 kOhm (NMOS) at 0.40 V, ss_cold.
+
+## tune: wider, shorter sink stacks miss the matching
+Symptom: stacks of 16 units w=6u l=10u (same 960 um2 as 24 units of 4u/10u, shorter for faster settling)
+matched to 0.34% (tt) and 0.37% (ss_cold) as a pair (sink_mc2.sp, 40 pairs, seed 20261224).
+Cause: at the same area the lower inversion level raises gm/Id, and the threshold term with it.
+Fix: kept 24 units of 4u/10u (0.20%, 0.22%, 0.18% at tt, ss_cold, ff_hot); their slower settling stays open.
+
+## tune: the sink current lags a code change by microseconds (open)
+Symptom: 9 us after the trial code's step (32 to 0) the sinks carry 0.606 ib at tt against 0.574 ib at the
+operating point (0.555 against 0.524 at ss_cold, 0.660 against 0.623 at ff_hot; tune_step.sp cell 0 against
+tune_op.sp); going up (32 to 63) about 1.5% short. The gate node itself settles within about 10 us of en.
+Cause: the channel charge of 240 um of series channel; a stronger diode does not speed it.
+Not fixed: both sinks and both nodes carry the same lag, and the retentions match at the crossing, so the
+comparison is unaffected in these runs; a shorter stack fails the matching (above).
+
+## caparray: wiring coupled c1 to c2 by 58 fF in the first drawing
+Symptom: the extracted netlist of the first drawing held 58 fF from c1 to c2 and 23 fF from c1 to each of
+csc and chold (0.6% of C2). Cause: every channel's c1 bus ran the array's full width, 3 um wide and 2 um from
+the c2, csc or hold bus beside it. Fix: each bus runs from its own first tab to its spine or port, 2 um wide,
+4 um from its neighbour; now 30 fF to c2 and 9 fF to csc, with C1/C2 at 3.990 (tt). Run: signoff run
+signoff/caparray.toml (pex and spec, bench ratio at tt, ss_cold, ff_hot).
+
+## caparray: Csc and hold carry more wiring per unit than C1 (open)
+Symptom: C1/Csc reads 15.90 to 15.92 and C1/C2 3.989 to 3.991 on the extracted netlist, against 16 and 4.
+Cause: per unit, Csc carries about 40 fF of wiring, hold 35 fF, a C2 unit 32 fF and a C1 unit 25 fF: the
+centre units' buses run 150 to 170 um to the east ports, shared by one unit, where C1's are shared by 16. The
+error moves f0 = f_clk Csc/(2 pi sqrt(C1 C2)) up by about 0.4% and Q down by about 0.13%. Not fixed; within
+the rows' 1%. Run: signoff run signoff/caparray.toml, bench ratio.
+
+## f0_code: no operating point at ss_cold with the code forced
+Symptom: with the code forced and the calibration parked (en = 0, clock held low), the operating point at
+ss_cold failed by dynamic and true gmin stepping and by source stepping, and ngspice fell back to its
+transient operating point. In the first run (code 0) that ended "timestep too small" with NaN at every
+node; in a second run of codes 0 and 8 it ended "successfully" at v(iin) = 0.65 V (0.42 V in the true
+state), a state far from equilibrium, with the band-pass peak at the sweep's lower edge (3 kHz). At tt
+and ff_hot every code converged after dynamic gmin stepping.
+Cause: not isolated. Only the conditioning changed: 1 TOhm from every node (ngspice option rshunt = 1e12)
+gives a solution after dynamic gmin stepping (code 0 alone: 7 s).
+Fix: rshunt = 1e12 in the deck at every corner (1 pS, 4e-7 of a filter node's 2.5 uS; at tt it moves f0 by
++0.005 to +0.008% at every code run). The deck tests each operating point (a new plot, v(iin) present and
+positive) and skips the .ac of a code whose operating point failed; the script reports as failed every code
+whose log shows a transient operating point, an aborted or failed analysis or an error. With rshunt all 20
+codes at ss_cold converged, code 58 included, at v(iin) 0.419 V between its neighbours.
+Runs: the deck f0_code.sp by scripts/run_block.sh at ss_cold without rshunt (code 0; then codes 0 and 8:
+both failed), an operating point alone at ss_cold code 0 with rshunt (converged), and the deck at tt with
+and without rshunt (f0 compared code by code).
+
+## tune, comp: the second rank moved while the comparator stored
+Symptom: with the second rank tracking for the whole of phi2, the comparator bench (bench/blocks/comp_tran.sp,
+tt: the tune cell's own held levels, residues of +0.1, -0.1, -0.1, +0.1 mV set about each bit's measured
+difference) decided 3 of 4 wrong. Its waveforms showed vrep - vsc moving by 0.5 mV (the first bit) and by a
+0.7 mV excursion (the others) in the 30 ns after the edge where az falls, while the az switches were still
+turning off (az at the comparator 6 ns after the edge).
+Cause: phi2 starts about 3 ns after the rising edge, the same edge at which the SAR drops az, so the second
+rank began to take the newly held first rank (and its switch charge) inside the storage.
+Fix: the second rank tracks on phi2 AND phi2 delayed by four inverters of l = 4 um: from 28 ns (ff_hot),
+32 ns (tt) or 38 ns (ss_cold) after the clock's rise to phi2's fall, after az has opened. The same bench then
+decided all four right at 0.1 mV (tt). Runs: comp_tran at tt before and after; a timing deck of nonovl and the
+delay at the three corners.
+
+## preamp: three times the bias cost the az loop its margin
+Symptom: with the bias resistor at 90 um (about 2.2 uA at tt, for an open-loop time constant near 0.15 us)
+the az loop's phase margin was 44 deg at tt against at least 50 (bench stab, loop stab_pre).
+Cause: the stages' poles rose with the current while the feedback switches' resistance into the 2 pF
+storage capacitors did not, and that pole came into the loop.
+Fix: back to 300 um (0.65 uA): 57.9, 50.9 and 56.3 deg at tt, ss_cold and ff_hot (stab). The faster
+preamplifier was meant to settle phi1's jump before the strobe; the second rank of holds keeps the jump from
+the comparator instead, so the first cut's time constant serves. Runs: signoff sim stab at the three corners.
+
+## startup at ss_cold: a stop in the ramp, then a 30 mV miss (open)
+Symptom: the startup bench stopped at ss_cold with "Timestep too small" at 9.45 us, inside the supply ramp, at
+a clock edge (trouble with node clk), after the calibration path changed (it had run through before). Written
+as PWL along its edges, the clock moved the stop into the tt run (8.31 us). With the clock started at 12 us,
+after the ramp, every corner ran through, but ss_cold read bias_started = 0: w1 and z1 sat 30 mV (iin and w3
+6 mV) away from the steady run's operating point, where tt and ff_hot agree within 10 mV.
+Cause: the stop is the simulator's (design review R4); the miss is not run down. Suspect: a second operating
+state of the filter at ss_cold (design review R7; the f0-code sweep found no operating point there without a
+1 TOhm shunt on every node). Not fixed: the committed bench keeps the clock from 1 us, and the row stands in
+the pending list. Runs: signoff sim startup at the three corners, with each clock. Since then the committed
+bench runs through at ss_cold with its clock from 1 us (.ci/run of 25 December) and shows the same miss:
+w1 29.4 mV and z1 30.1 mV from the steady levels.
+
+## dac-range: ff_hot's final code below the range's floor (open)
+Symptom: the replica's DC balance against 1/(f_clk Csc) at ff, bcs, 70 C (the ff_hot netlist) is code 3.41,
+final code 3, outside 4..59; ff, bcs, 0 C sits on the floor (4.52). The other 19 combinations are inside,
+the highest ss, wcs, 0 C at 46.67. Cause: typical balances at 22.47, not near the plan's 27: the DAC's Ibase
+stands 7.9% above the ideal PTAT sink, so the range sits high; the bcs MIM corner raises Rsc by 11%. Not
+fixed: an Ibase about 6% lower centres the nominal grid, but the shift must be chosen against the code the
+calibration reaches once its systematic offset (design review R2) is removed. Run: `make -j3 dac-range`
+(doc/dac_range.md), runs ff_bcs_70 and ff_hot.
+
+## dac-range: mismatch spreads the balance code by 15 to 20 codes (open)
+Symptom: over 20 seeds the balance code's sigma is 15.2 (tt), 18.3 (ss_cold) and 20.0 (ff_hot) codes; 16 of
+60 seeds leave 4..59. At tt, code 32, the replica's z level ranges from 0.23 to 0.50 V over the seeds.
+Cause: the replica CDBA's resistance mismatch (the open entry on the CDBA's matching above). No DAC span
+covers it (a window of 5.35 against the DAC's 1.82). Fix: the CDBA's matching. Run: `make -j3 dac-range`,
+the seed runs.
+
+## cdba: resistance mismatch, second attempt: copies taken from the terminal voltages by bulk-driven pairs (candidate, not yet in the circuit)
+Symptom: the first cut's Reff ratio sigma between two cells reads 14.9 / 16.7 / 16.6% (tt / ss_cold /
+ff_hot; cdba_mc, 30 seeds). Cause: ratios of about 1 um2 weak-inversion mirror units on Reff's path
+(doc/cdba_matching.md). Tried (ip/alt/cdba.spice, same ports): z and zc each from its own bulk-driven PMOS
+pair with bulks on p and n, folded into z and zc through cascodes with one PMOS mirror carrying half the
+signal, tails from an ib chain of 400 um2 NMOS and 40 um2 PMOS devices in moderate inversion: 1.34 / 1.32 /
+2.00% (cdba_mc at tt / ss_cold / ff_hot, the same seed), against 1.15% between two cells. Met on the way,
+each shown by cdba_mc with one group's mismatch on: the copy's transconductance moved 0.4% per 10 mV of the
+terminals' common level while the followers' idle levels spread 30 mV (fix: the pairs' gate follows n
+through an NMOS follower); the folded current was the difference of two unrelated mirrors (fix: fold sinks
+from a tail unit); the followers' offsets drive up to +-350 nA of DC through w and the class-A buffer's Rw
+moves with it (fix: 6 ib output stage, follower mirror units at four times the area); the copy gain ran 0.905
+to 1.045 over corners because XMB1 sat at twice its diode's Vds (design review R6; fix: pb from a copy of the
+ib diode, copy gain 0.982 to 1.010). Kept: lags (sum of f0/f_k about 0.032, estimate), buffer margin 51 to 52
+deg, loop margins 57 to 61 deg, z loss under 1.1%, terminal HD2 at Ibias/4 0.09 to 0.18%. Open: still above
+1.15% (the followers' offsets through Rw the largest term left); 6.98 uW a cell at tt against the 6 uW share;
+new devices 6 to 18 mV from saturation at ss_cold and ff_hot; Reff 383 / 397 / 427 kOhm at 143 nA over the
+corners (against 407 / 400 / 406), which moves the codes at ss_cold and ff_hot. Not yet in the circuit: the
+tune cell instantiates the CDBA's sub-blocks by name and must follow the new ports (its replica ties zc to
+vdd, which starves the new copy pair), and the step sources mirror pb, now at ib, so the step falls by about
+17%. Runs: bench/blocks/cdba_mc.sp and cdba_vi.sp with the include pointed at ip/alt/cdba.spice,
+bench/blocks/alt/cdba_ac.sp (the sub-blocks' new ports), at tt, ss_cold and ff_hot.
+
+## cal: the SC node's parasitics lifted the calibrated f0 (tt, ss_cold fixed; ff_hot open)
+Symptom: the calibrated f0 read +1.5% (tt), -0.1% (ss_cold) and +3.9% (ff_hot) against 20 kHz, past the
+budget's +-1% at tt and ff_hot. Cause, one run a term (datasheet, Calibration): the replica's DC resistance
+sits about 3.5% of f0 below the filter's at the same current (make dac-range against make f0-code), while
+everything on the SC side adds: the switches' junctions and channel charge with settling and the
+comparator's storage +3.5 to +5.8% (bench/blocks/tune_seq.sp through the calibration's own codes), and every
+fF on the switched node csc about 0.03% (tune_seq at 1, 30 and 70 fF): the extracted array's 40 fF and the
+top level's estimated 30 fF. Fix: the tune cell's SC switches placed at the array's csc port, 4 fF of wire in
+place of 30 fF (ip/elbiq.spice): +0.57%, -0.78%, +2.7% (signoff sim cal at each corner). Open: ff_hot, whose
+SC-node term is 2 points above tt's, not yet split into its parts.
+
+## ci time: every tolerance that shortened the cal run broke ss_cold or stopped ff_hot
+Symptom: chgtol 1e-13 saved 33% of a cal run at tt and xtrtol 14 saved 13%, with the same code, f0 and Q, but
+as [spice] options both failed ss_cold's transient operating point ("Timestep too small; initial timepoint:
+trouble with node clk", NaN), as did chgtol 3e-14; chgtol 1e-13 stopped ff_hot at 80.5 us, 13 ns into a
+falling edge. A 500 ns maximum step was slower (7.4 iterations a point against 3.4), moved three held residues
+by about 0.1 mV and stopped at 93 us at the start of a rising edge. One 4u/240u device for each 24-unit sink
+stack saved 6% of the device work but moved the held residues by up to 0.72 mV: the stack's inner nodes carry
+the channel's charge as the steering swings. Cause: at ss_cold gmin and source stepping already fail and the
+transient operating point passes only with the present tolerances; the stops at the clock's edges move with
+any tolerance (design review R4). Fix: the tolerances stay in [spice]; the decks raise xtrtol to 14 only
+from 2 us on, after the operating point, and the clock's edges after done have two corners
+each instead of eleven (the same waveform, one PWL source: with a pulse source in series instead, sample 6's
+operating point failed). cal at tt then costs 822 s of one core against 1393 s, with the
+same code, f0, Q and power at the three corners, and thd 890 to 978 s (doc/profile.md). Runs: the cal deck's
+variants of doc/profile.md; signoff sim cal, thd and thd_half at each corner, and cal over the 20 samples.
+
+## tune and comp benches: no operating point at slow-cold (open)
+Symptom: `make crossings` (doc/crossings.md): the operating point of bench/blocks/tune_step.sp at ss_cold and
+at ss_bcs_0_0.85, and of comp_tran.sp at ss_cold, fails in gmin and source stepping, and ngspice starts the
+transient from a transient operating point; comp_tran at ss_bcs_0_0.85 finds one by dynamic gmin. Cause: not
+found. The tune cell alone with its phases held high (tune_op.sp) finds its operating point at both corners,
+so the failing start comes with the phase generator and the switching parts of the benches. The f0-code
+sweep's operating point also failed at ss_cold without rshunt 1e12, and design review R7 saw the cell fall
+into a second state at ss_cold, code 58. Fix: none yet (signoff/pending, crossings).
+
+## cal: a mismatch sample gave no ring-down with the step 37 us after done (fixed)
+Symptom: with the cal bench's step moved from 212 to 172 us to save 40 parked cycles, the three corners read
+the same, but sample 2 of 20 (code 31) gave no f0: "the ring-down is not a damped sine: the fit leaves 5.6%
+of the swing". Cause: that sample's filter is slow and sharp (14 kHz, Q about 2.8); its band-pass output
+still rang by about 4 nA from the search's last trials when the step came, and the sum did not fit one
+damped sine on one final level. Fix: the step back at 212 us, 77 us after done; the same sample's deck then
+reads 14.131 kHz, Q 2.78. Runs: signoff sim cal --samples 20; sample 2's deck with the step at 212 us.
+
