@@ -13,12 +13,14 @@
 #   make crossings  each block's shortest bench at corners that cross the named ones, three runs at a time
 #                 (design review R7); build/crossings/crossings.csv, recorded in doc/crossings.md
 #   make clk-inc  write the benches' clock, bench/clk_1mhz.inc, from scripts/clk_inc.py
-#   make layout   draw the capacitor array (build/layout/caparray.gds) with the kit's PCells
-#   make layout-png  the drawn array as doc/img/caparray.png
+#   make layout   draw the capacitor array (build/layout/caparray.gds) and the CDBA (build/layout/cdba.gds)
+#                 with the kit's PCells
+#   make layout-png  the drawn array and CDBA as doc/img/caparray.png and doc/img/cdba.png
 SHELL := /bin/bash
 PY    := /usr/bin/python3
 PDK_ROOT ?= /opt/pdk
 GDS   := build/layout/caparray.gds
+CDBA_GDS := build/layout/cdba.gds
 COSIM := build/cosim/elbiq_sar_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -29,9 +31,9 @@ CORNERS := tt ss_cold ff_hot
 
 .PHONY: all clk-inc setup main check test test-py test-rtl bench signoff pending plots layout layout-png clean
 
-all: $(COSIM) $(GDS)
+all: $(COSIM) $(GDS) $(CDBA_GDS)
 
-layout: $(GDS)
+layout: $(GDS) $(CDBA_GDS)
 
 clk-inc:
 	$(PY) scripts/clk_inc.py > bench/clk_1mhz.inc
@@ -41,8 +43,14 @@ $(GDS): layout/caparray.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd out=$@ -r layout/caparray.py
 	test -s $@
 
-layout-png: $(GDS)
+$(CDBA_GDS): layout/cdba.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd out=$@ -r layout/cdba.py
+	test -s $@
+
+layout-png: $(GDS) $(CDBA_GDS)
 	$(PY) scripts/plot_caparray.py $(GDS) doc/img/caparray.png
+	$(PY) scripts/plot_cdba.py $(CDBA_GDS) doc/img/cdba.png
 
 $(COSIM): rtl/elbiq_sar.sv bench/cosim/elbiq_sar_cosim.v
 	rm -rf build/cosim && mkdir -p build/cosim
@@ -59,7 +67,7 @@ setup:
 main: setup all
 	@rm -rf build/main build/main.log; mkdir -p build
 	@signoff sim signoff/elbiq.toml cal --corner tt --samples 0 --out build/main > build/main.log 2>&1 & sim=$$!; \
-	  echo "make main: calibrating the whole circuit at tt (11 to 14 minutes of one core)"; \
+	  echo "make main: calibrating the whole circuit at tt (15 to 20 minutes of one core)"; \
 	  tail --pid=$$sim -n +1 -F build/main/spec/cal/tt/run.log 2>/dev/null | grep --line-buffered '^elbiq_sar:'; \
 	  wait $$sim; rc=$$?; cat build/main.log; exit $$rc
 
@@ -87,7 +95,7 @@ check: setup all test signoff pending
 
 plots: setup all
 	signoff sim signoff/elbiq.toml cal --corner tt --samples 0 --out build/plots
-	cd scripts && $(PY) plot_ringdown.py ../build/plots/spec/cal/tt/cal_bp.txt 212e-6 \
+	cd scripts && $(PY) plot_ringdown.py ../build/plots/spec/cal/tt/cal_bp.txt 242e-6 \
 	  "cal at tt: schematic, caparray extracted" ../doc/img/ringdown_tt.png
 
 F0_DECK ?= bench/blocks/f0_code.sp

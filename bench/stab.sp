@@ -34,10 +34,10 @@ VCM vcm 0 {vdd/2}
 * ---------------- loop 1: buffer of CDBA1 -----------------------------------------------------------
 BI1 vdd ib1 I = 100n*(temper+273.15)/300.15*(1 + 28/64)
 R1 ib1 vss 100Meg
-XBI1 ib1 vdd nb1 pb1 vref1 nc1 pc1 nx1 vg1 vddi1 vdd vss cdba_bias
+XBI1 ib1 vdd nb1 pb1 vref1 nc1 pc1 nx1 vg1 pt1 nf1 vddi1 vdd vss cdba_bias
 XFP1 w1 w1 dap1 dbp1 pdp1 vref1 vg1 pb1 nc1 pc1 vddi1 vss cdba_fol
 XFN1 n1 n1 dan1 dbn1 pdn1 vref1 vg1 pb1 nc1 pc1 vddi1 vss cdba_fol
-XCP1 z1 zc1 dbp1 dan1 pdp1 dbn1 nc1 pc1 vddi1 vss cdba_copy
+XCP1 z1 zc1 w1 n1 pt1 nf1 nc1 pc1 vddi1 vss cdba_copy
 XB1 z1 fb1 w1 nb1 pb1 nx1 vddi1 vss cdba_buf
 VINJ1 fb1 w1 dc 0 ac 1
 IINJ1 0 fb1 dc 0 ac 0
@@ -53,10 +53,10 @@ CW1 w1 vss 20f
 * ---------------- loop 2: buffer of CDBA2 -----------------------------------------------------------
 BI2 vdd ib2 I = 100n*(temper+273.15)/300.15*(1 + 28/64)
 R2 ib2 vss 100Meg
-XBI2 ib2 vdd nb2 pb2 vref2 nc2 pc2 nx2 vg2 vddi2 vdd vss cdba_bias
+XBI2 ib2 vdd nb2 pb2 vref2 nc2 pc2 nx2 vg2 pt2 nf2 vddi2 vdd vss cdba_bias
 XFP2 p2 p2 dap2 dbp2 pdp2 vref2 vg2 pb2 nc2 pc2 vddi2 vss cdba_fol
 XFN2 n2 n2 dan2 dbn2 pdn2 vref2 vg2 pb2 nc2 pc2 vddi2 vss cdba_fol
-XCP2 z2 zc2 dbp2 dan2 pdp2 dbn2 nc2 pc2 vddi2 vss cdba_copy
+XCP2 z2 zc2 p2 n2 pt2 nf2 nc2 pc2 vddi2 vss cdba_copy
 XB2 z2 fb2 w2 nb2 pb2 nx2 vddi2 vss cdba_buf
 VINJ2 fb2 w2 dc 0 ac 1
 IINJ2 0 fb2 dc 0 ac 0
@@ -74,10 +74,10 @@ CW2 w2 vss 15f
 * ---------------- loop 3: n follower of CDBA1, current-driven n1 -----------------------------------
 BI3 vdd ib3 I = 100n*(temper+273.15)/300.15*(1 + 28/64)
 R3 ib3 vss 100Meg
-XBI3 ib3 vdd nb3 pb3 vref3 nc3 pc3 nx3 vg3 vddi3 vdd vss cdba_bias
+XBI3 ib3 vdd nb3 pb3 vref3 nc3 pc3 nx3 vg3 pt3 nf3 vddi3 vdd vss cdba_bias
 XFP3 w3 w3 dap3 dbp3 pdp3 vref3 vg3 pb3 nc3 pc3 vddi3 vss cdba_fol
 XFN3 n3 n3s dan3 dbn3 pdn3 vref3 vg3 pb3 nc3 pc3 vddi3 vss cdba_fol
-XCP3 z3 zc3 dbp3 dan3 pdp3 dbn3 nc3 pc3 vddi3 vss cdba_copy
+XCP3 z3 zc3 w3 n3 pt3 nf3 nc3 pc3 vddi3 vss cdba_copy
 XB3 z3 w3 w3 nb3 pb3 nx3 vddi3 vss cdba_buf
 VINJ3 n3s n3 dc 0 ac 1
 IINJ3 0 n3s dc 0 ac 0
@@ -94,10 +94,10 @@ RS3 n3 vcm 1G
 * ---------------- loop 4: p follower of CDBA2, terminal driven by a buffer ---------------------------
 BI4 vdd ib4 I = 100n*(temper+273.15)/300.15*(1 + 28/64)
 R4 ib4 vss 100Meg
-XBI4 ib4 vdd nb4 pb4 vref4 nc4 pc4 nx4 vg4 vddi4 vdd vss cdba_bias
+XBI4 ib4 vdd nb4 pb4 vref4 nc4 pc4 nx4 vg4 pt4 nf4 vddi4 vdd vss cdba_bias
 XFP4 p4 p4s dap4 dbp4 pdp4 vref4 vg4 pb4 nc4 pc4 vddi4 vss cdba_fol
 XFN4 n4 n4 dan4 dbn4 pdn4 vref4 vg4 pb4 nc4 pc4 vddi4 vss cdba_fol
-XCP4 z4 zc4 dbp4 dan4 pdp4 dbn4 nc4 pc4 vddi4 vss cdba_copy
+XCP4 z4 zc4 p4 n4 pt4 nf4 nc4 pc4 vddi4 vss cdba_copy
 XB4 z4 w4 w4 nb4 pb4 nx4 vddi4 vss cdba_buf
 VINJ4 p4s p4 dc 0 ac 1
 IINJ4 0 p4s dc 0 ac 0
@@ -131,10 +131,11 @@ BI6 vdd ib6 I = 100n*(temper+273.15)/300.15*(1 + 28/64)
 R6 ib6 vss 100Meg
 * the replica as tune builds it: cdba's sub-blocks, its p follower and one dummy follower on p6, the loop
 * broken between the buffer's output w6 and p6
-XRBI6 ib6 vdd nb6 pb6 vref6 nc6 pc6 nx6 vg6 vddi6 vdd vss cdba_bias
+XRBI6 ib6 vdd nb6 pb6 vref6 nc6 pc6 nx6 vg6 pt6 nf6 vddi6 vdd vss cdba_bias
 XRFP6 p6 p6 dap6 dbp6 pdp6 vref6 vg6 pb6 nc6 pc6 vddi6 vss cdba_fol
 XRFN6 n6 n6 dan6 dbn6 pdn6 vref6 vg6 pb6 nc6 pc6 vddi6 vss cdba_fol
-XRCP6 z6 vdd dbp6 dan6 pdp6 dbn6 nc6 pc6 vddi6 vss cdba_copy
+XRCG6 n6 vgc6 nf6 vddi6 vss cdba_cgate
+XRCP6 z6 p6 n6 vgc6 pt6 nf6 nc6 pc6 vddi6 vss cdba_cpair
 XRB6 z6 w6 w6 nb6 pb6 nx6 vddi6 vss cdba_buf
 XDF6 p6 p6 dda6 ddb6 dpd6 vref6 vg6 pb6 nc6 pc6 vddi6 vss cdba_fol
 VINJ6 p6 w6 dc 0 ac 1

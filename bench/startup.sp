@@ -52,6 +52,9 @@ XDUT iin ihp ibp ilp iref clk b0 b1 b2 b3 b4 b5 az step en cmp vdd vss elbiq
 + v(xdut.xa2.vddi) v(xdut.xa3.nb) v(xdut.xa3.pb) v(xdut.xa3.vref) v(xdut.xa3.nc) v(xdut.xa3.pc)
 + v(xdut.xa3.nx) v(xdut.xa3.vg) v(xdut.xa3.vddi)
 
+* 1 TOhm from every node: the comparator's held inputs have no DC path with their switches open, which
+* left the steady run's operating point to the transient fallback
+.option rshunt=1e12
 .control
 set num_threads=1
 * the ramp from zero

@@ -4,11 +4,11 @@ ELBIQ thd: band-pass THD at f0 after calibration, peak input a quarter of the fo
 * The search: the SAR (rtl/elbiq_sar.sv) in d_cosim runs the calibration through the replica and the
 * comparator, as in the cal bench; this deck reads no other bench's result (design review B3).
 * Surroundings (clock, reset, PTAT reference, source and loads): bench/elbiq_tb.inc. The clock keeps running.
-* Tone: starts at 140 us (after done at about 136 us) at a zero crossing; its peak is 0.25 of the follower
-* bias at the code the search reached, Ibias = I0 T/300.15 (1 + (code + 1)/64) (the DAC's law for ib1..ib3),
+* Tone: starts at 170 us (after done at about 166 us) at a zero crossing; its peak is 0.25 of the follower
+* bias at the code the search reached, Ibias = I0 T/300.15 (1 + code/64) (the DAC's law for ib1..ib3),
 * with the code read from the SAR's outputs.
-* Figure (post script): thd_db over the last 4 periods (360 to 560 us, after 220 us = 7 time constants of the
-* band-pass envelope), harmonics 2 to 9 of the band-pass current against the fundamental.
+* Figure (post script): thd_db over the last 4 periods (360 to 560 us, from 190 us = 6 time constants of the
+* band-pass envelope after the tone starts), harmonics 2 to 9 of the band-pass current against the fundamental.
 * Not covered: noise, the tone at frequencies other than 20 kHz.
 .include $ROOT/ip/tune.spice
 .include $ROOT/ip/comp.spice
@@ -17,11 +17,15 @@ ELBIQ thd: band-pass THD at f0 after calibration, peak input a quarter of the fo
 .model sar_model d_cosim simulation="$ROOT/build/cosim/elbiq_sar_cosim.so"
 .param frac=0.25
 BIIN vss iin I = frac * 100n*(temper+273.15)/300.15
-+ * (1 + (1 + u(v(b0)-v(vdd)/2) + 2*u(v(b1)-v(vdd)/2) + 4*u(v(b2)-v(vdd)/2) + 8*u(v(b3)-v(vdd)/2)
++ * (1 + (u(v(b0)-v(vdd)/2) + 2*u(v(b1)-v(vdd)/2) + 4*u(v(b2)-v(vdd)/2) + 8*u(v(b3)-v(vdd)/2)
 + + 16*u(v(b4)-v(vdd)/2) + 32*u(v(b5)-v(vdd)/2)) / 64)
-+ * sin(2*pi*20k*(time-140u)) * u(time-140u)
++ * sin(2*pi*20k*(time-170u)) * u(time-170u)
 
 .save v(done) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) i(vbp) v(vdd)
+* 1 TOhm from every node: the held nodes (vrep, vsc with their switches open) have no DC path, and the
+* operating point at ss_cold failed on them ("singular matrix: check node xdut.vrep"); 0.2 uV a microsecond
+* of droop on a 2 pF hold
+.option rshunt=1e12
 .tran 100n 560u 0 100n
 
 .control

@@ -29,8 +29,8 @@ coverage or work beyond the specification.
      - blocking
      - Odd-symmetric class-AB follower: a bulk-driven PMOS pair senses the terminal and drives a push-pull shunt
        (gate-driven NMOS half, bulk-driven PMOS half).
-     - Terminal HD2 met at block level: 0.12% at ib/4 and 0.24% at ib/2 at tt, 0.08 to 0.30% over the corners,
-       against 0.5% (bench/blocks/cdba_vi.sp, scripts/run_block.sh at tt, ss_cold, ff_hot). The THD row is open:
+     - Terminal HD2 met at block level: 0.13% at ib/4 and 0.26% at ib/2 at tt, 0.09 to 0.36% over the corners,
+       against 0.5% (bench/blocks/cdba_vi.sp, scripts/run_block.sh at tt, ss_cold, ff_hot; the copy cell). The THD row is open:
        unmet where its calibration stops (pending list, thd), and R6 moves its tone.
    * - O1
      - The port named high-pass was a notch (z3 on node z1).
@@ -77,10 +77,12 @@ coverage or work beyond the specification.
    * - L2
      - The search truncates on the same side as the target's offset (0 to -1 LSB, beside Rsc's -0.53%).
      - major
-     - ib1 to ib3 carry one LSB unit more than ib4, always on.
-     - Built: ratio error under 0.005% against (65 + code)/(64 + code) (bench/blocks/idac_dc.sp at tt, ss_cold,
-       ff_hot). Open: f0 over the corners and seeds against the code, the review's showing, has no figure
-       (pending list, f0 and f0_mismatch).
+     - ib1 to ib3 carried one LSB unit more than ib4, always on. Superseded by the measured correction: ib4
+       carries two units more than ib1 to ib3, which takes out the calibration's systematic excess in f0 (with
+       the units equal, about +1.6 to +5%; Design failures, cdba third attempt); the truncation's half LSB is
+       inside that figure.
+     - Built: ratio error under 0.003% against (64 + code)/(66 + code) (bench/blocks/idac_dc.sp at tt,
+       ss_cold, ff_hot). f0 over the corners: the results table; over the seeds: pending list, f0_mismatch.
    * - L3
      - The held code lets f0 drift in use, -0.3 to -0.7%/K at fixed current.
      - minor
@@ -127,14 +129,13 @@ coverage or work beyond the specification.
      - blocking
      - Systematic f0 error at most 1% at every corner, found term by term; a make target sweeping f0 against the
        code by .ac at each corner beside the code the search picks.
-     - Open at ff_hot: make f0-code gives the centring codes 25.35, 50.88, 4.97; the searches pick 27, 51, 8,
-       and f0 reads +0.57%, -0.78%, +2.7% (cal runs, caparray extracted). The terms, one run each (datasheet,
-       Calibration): the replica's DC resistance against the filter's (make dac-range), the SC node's switch
-       charge, junctions and settling (bench/blocks/tune_seq.sp), the array's wiring on csc; csc's top-level
-       wire cut from 30 to 4 fF. tune_seq with ideal switches puts the SC switches at +2.1% (tt) and +1.3%
-       (ff_hot) of f0; of the rest, about 4.7% against 1.2% at tt, 2.7% is the two held steps' unequal
-       settling within the 8 HIGH cycles at ff_hot (tune_seq at twice the cycles), not yet mended (pending
-       list).
+     - Open: with the copy cell (ip/cdba.spice), the 52-cycle settle phase and ib4 two LSB units above ib1 to
+       ib3, the cal runs read f0 -0.02%, -2.1%, +1.8% at tt, ss_cold, ff_hot (codes 27, 43, 12); make f0-code
+       gives the centring codes 25.3, 44.0, 9.0 (.ac, schematic array). ff_hot stands 3.9 points above ss_cold
+       against the budget's 2-point window, so no fixed current or ratio centres all three. The first cut's
+       term-by-term runs (datasheet, Calibration: the SC switches' junctions and charge, the held steps'
+       unequal settling at ff_hot) belong to the tune cell, which the copy cell did not change; they were not
+       repeated (pending list, systematic_f0).
    * - R3
      - The tune cell does not work at ss_cold: every decision cmp = 0, code 0 with oor set.
      - blocking
@@ -161,17 +162,20 @@ coverage or work beyond the specification.
      - blocking
      - The matching note and the f0 budget line of the architecture; at most three recorded attempts, then the
        row stays pending with its best figure.
-     - Open: f0_mismatch unmet (pending list). Two attempts recorded (Design failures): a larger bias chain
-       (it broke the other ratios and put the buffer lag at 2.4 MHz; reverted); z and zc taken from the
-       terminal voltages by bulk-driven pairs with a large ib chain (ip/alt/cdba.spice): 1.34, 1.32, 2.00%
-       between two cells at tt, ss_cold, ff_hot against 1.15%, 6.98 uW a cell, not yet wired into the tune
-       cell. The analysis is in the note "CDBA matching: analysis".
+     - Three attempts recorded (Design failures): a larger bias chain (it broke the other ratios and put the
+       buffer lag at 2.4 MHz; reverted); z and zc taken from the terminal voltages by bulk-driven pairs with a
+       large ib chain: 1.34, 1.32, 2.00% between two cells at tt, ss_cold, ff_hot (bench/blocks/cdba_mc.sp)
+       against 1.15%, 6.98 uW a cell; that cell wired into the tune cell and the whole circuit (ip/cdba.spice),
+       with the SAR's settle phase lengthened for its 12 pF ib node: 17 of 20 seeds inside 19 to 21 kHz,
+       18.42 to 21.28 kHz (the first cut: 6 of 20). Unmet, pending list, f0_mismatch. The analysis is in the note "CDBA matching: analysis".
    * - R6
      - The follower bias is not the DAC's current: 180 nA a side against 158 nA at the ib pin (code 29, tt), so
        the THD decks' quarter is 0.204 of the follower bias.
      - major
      - The bias per side equal to ib, or the tone scaled from the circuit's own follower current.
-     - Open: no run in the earlier tables, the pending list or the design failures shows it.
+     - Open: with the copy cell the follower carries 1.05 ib a side at every corner (pb a copy of the ib
+       diode), but the decks still take the tone from the ideal law, about 0.221 of the follower bias at code 27
+       at tt (arithmetic from the block figures; pending list, thd_tone).
    * - R7
      - Small saturation margins (XMQS in triode, others 20 to 36 mV at tt); at ss_cold, code 58, the operating
        point fails and falls to a state far from equilibrium.
@@ -181,6 +185,10 @@ coverage or work beyond the specification.
        crossings. The operating point of the tune and comparator benches fails at ss_cold and ss_bcs_0_0.85
        (a transient operating point starts them), and the comparator bench misses at two more corners; both
        are on the pending list. Saturation margins at the crossings are not printed by any block bench.
+       Since then the held nodes carry 1 TOhm to ground in the calibration, startup, tune_step and comp_tran
+       decks (rshunt): their operating points at ss_cold are found by gmin or source stepping. The startup
+       bench's miss at ss_cold is a slow settling, not a second state: run on to 400 us, every judged net
+       agrees with the steady run within 0.1 mV from 250 us on (Design failures, startup at ss_cold).
    * - R8
      - The whole-circuit run costs 20 minutes: 6.45 s of one core a cycle at tt, 93% in device evaluation.
      - major
@@ -214,8 +222,9 @@ coverage or work beyond the specification.
      - blocking
      - Sum of f0/f_k at most 0.10 at the worst corner; matching by structure (fewer ratios on Reff's path,
        degeneration), a per-cell trim as the fallback.
-     - Open: the structural fix is chosen but not built (Design failures; the note "CDBA matching: analysis");
-       f0_mismatch unmet (pending list).
+     - Built: the copy cell (ip/cdba.spice) takes the diode-to-copy ratios off Reff's path at 6.98 uW a cell;
+       lags 2.7 to 5.3 MHz (n to z the lowest), Q 2.07 to 2.11 in the cal runs, 1.86 to 2.29 over the seeds;
+       f0 over the seeds: 17 of 20 inside (pending list, f0_mismatch).
    * - V3
      - The random f0 line did not add up: 1% per cell alone is 3.67% at 3 sigma, and the first cut's dI pair is
        3.6 to 5.8% at 1 sigma.
@@ -231,7 +240,8 @@ coverage or work beyond the specification.
      - Match the retentions (replica z near 3.5 pF), then about 130 cycles, shown by the tune cell's bench
        printing both held steps against the cycle count.
      - 3.5 pF on the replica's z; retentions matched within 0.06 / 0.14 / 0.51% cycle by cycle at the crossing
-       (bench/blocks/tune_step.sp); 130 cycles, cal_time 129.5 us at every corner.
+       (bench/blocks/tune_step.sp); 6 x 18 cycles a search after a settle phase of 52 cycles (22 before the
+       copy cell's 12 pF ib node, Design failures), cal_time 159.5 us at every corner.
    * - V5
      - The CI-time line could not be met as written: 8 min a run allows 74 cycles against a floor of about 130,
        with at least 32 runs.

@@ -11,7 +11,8 @@ XDAZ az azb vdd vss drv
 XDST step stepb vdd vss drv
 XDEN en enb vdd vss drv
 * BIAS
-* ib1..ib3 (filter) carry one LSB unit more than ib4 (replica), design review L2
+* ib4 (replica) carries two LSB units more than ib1..ib3 (filter): the correction of the measured
+* systematic f0 error, in place of design review L2's one unit the other way (idac.spice, OUTPUT IB4)
 XDAC iref bb0 bb1 bb2 bb3 bb4 bb5 ib1 ib2 ib3 ib4 enb vdd vss idac
 * BIQUAD
 * iin and z3 sum into n1, the port iin itself (design review O1)

@@ -26,8 +26,8 @@ XMKICK g k vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 * OUTPUT IB1
 * base, 64 units: their area sets the tracking sigma
 XM1BASE s1 g vdd vdd sg13_lv_pmos w=32u l=30u ng=64 ad=6.08p as=6.23p pd=56.32u ps=57.92u
-* always-on +1 LSB unit
-XM1LSB s1 g vdd vdd sg13_lv_pmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* dummy LSB unit: the replica carries the offset units (ib4)
+XM1LSB vss g vdd vdd sg13_lv_pmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * bits steered to s1 or to vss, so each unit drain keeps its level
 * steering w/l = 1/0.3: l = 0.3u keeps the off leakage low
 * bit 0, 1 unit
@@ -60,8 +60,8 @@ XS1O ib1 vss s1 vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 * OUTPUT IB2
 * base, 64 units: their area sets the tracking sigma
 XM2BASE s2 g vdd vdd sg13_lv_pmos w=32u l=30u ng=64 ad=6.08p as=6.23p pd=56.32u ps=57.92u
-* always-on +1 LSB unit
-XM2LSB s2 g vdd vdd sg13_lv_pmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* dummy LSB unit: the replica carries the offset units (ib4)
+XM2LSB vss g vdd vdd sg13_lv_pmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * bits steered to s2 or to vss, so each unit drain keeps its level
 * steering w/l = 1/0.3: l = 0.3u keeps the off leakage low
 * bit 0, 1 unit
@@ -94,8 +94,8 @@ XS2O ib2 vss s2 vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 * OUTPUT IB3
 * base, 64 units: their area sets the tracking sigma
 XM3BASE s3 g vdd vdd sg13_lv_pmos w=32u l=30u ng=64 ad=6.08p as=6.23p pd=56.32u ps=57.92u
-* always-on +1 LSB unit
-XM3LSB s3 g vdd vdd sg13_lv_pmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* dummy LSB unit: the replica carries the offset units (ib4)
+XM3LSB vss g vdd vdd sg13_lv_pmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * bits steered to s3 or to vss, so each unit drain keeps its level
 * steering w/l = 1/0.3: l = 0.3u keeps the off leakage low
 * bit 0, 1 unit
@@ -128,8 +128,10 @@ XS3O ib3 vss s3 vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 * OUTPUT IB4
 * base, 64 units: their area sets the tracking sigma
 XM4BASE s4 g vdd vdd sg13_lv_pmos w=32u l=30u ng=64 ad=6.08p as=6.23p pd=56.32u ps=57.92u
-* dummy of the +1 unit: the same gate load as ib1 to ib3
-XM4LSB vss g vdd vdd sg13_lv_pmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* two always-on LSB units: the filter cells carry two units less than the replica, which takes out
+* the calibration's measured systematic f0 error (+1.6 to +5 % with the units equal, ff_hot the largest;
+* doc/datasheet.md, Calibration); a fixed current, so its share is largest at the low codes
+XM4LSB s4 g vdd vdd sg13_lv_pmos w=1u l=30u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u
 * bits steered to s4 or to vss, so each unit drain keeps its level
 * steering w/l = 1/0.3: l = 0.3u keeps the off leakage low
 * bit 0, 1 unit

@@ -8,10 +8,12 @@ XISP stepb step vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u
 XISN stepb step vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * REPLICA AS CDBA1
 * cdba's own sub-blocks joined as cdba joins them, so that the step sources mirror its diode pb
-XRBI ib en nb pb vref nc pc nx vg vddi vdd vss cdba_bias
+XRBI ib en nb pb vref nc pc nx vg pt nf vddi vdd vss cdba_bias
 XRFP wr wr dap dbp pdp vref vg pb nc pc vddi vss cdba_fol
 XRFN nr nr dan dbn pdn vref vg pb nc pc vddi vss cdba_fol
-XRCP zr vdd dbp dan pdp dbn nc pc vddi vss cdba_copy
+* one copy pair: the replica needs no zc
+XRCG nr vgc nf vddi vss cdba_cgate
+XRCP zr wr nr vgc pt nf nc pc vddi vss cdba_cpair
 XRB zr wr wr nb pb nx vddi vss cdba_buf
 * 3.5 pF: the SC node's retention per cycle
 XCZR zr vss cap_cmim w=48.3u l=48.3u

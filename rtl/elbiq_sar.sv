@@ -1,7 +1,8 @@
 // The successive-approximation search and sequencer of ELBIQ's calibration, counted in clock cycles.
 
 module elbiq_sar #(
-    parameter int SETTLE_CYCLES = 22,  // replica, SC node and bias after reset release
+    parameter int SETTLE_CYCLES = 52,  // replica, SC node and bias after reset release: the CDBA's
+                                       // 4u/100u ib diodes (about 12 pF) take 30 us to reach the MSB trial
     parameter int LOW_CYCLES    = 9,   // step low, az high: store offset and low levels
     parameter int HIGH_CYCLES   = 8    // step high, az low: both steps settle
 ) (

@@ -2,14 +2,14 @@
 
 Edges of 10 ns rise at 1 us + k us and fall at 1.5 us + k us, as one PWL source. While the calibration
 runs, each edge has a corner every 1 ns, so that ngspice crosses the first gate's threshold in small steps
-(design review R4). From PARK on, after done (135 us: reset release at 5.5 us plus the SAR's 129.5 us),
+(design review R4). From PARK on, after done (165 us: reset release at 5.5 us plus the SAR's 159.5 us),
 nothing in the macro switches on the clock but nonovl's first gate, and each edge has only its two ends
 (doc/profile.md: 86% of the parked points fell on the corners). The waveform is the same; only ngspice's
 breakpoints differ. One source, as before, so that the operating point sees the same circuit.
 """
 import sys
 
-FINE_CYCLES = 140          # rising edges at 1 .. 140 us carry a corner every 1 ns
+FINE_CYCLES = 170          # rising edges at 1 .. 170 us carry a corner every 1 ns
 PARK_US = FINE_CYCLES + 1  # the first edge with two corners
 END_US = 600               # the last rising edge: the longest deck (thd) ends at 560 us
 EDGE_NS = 10

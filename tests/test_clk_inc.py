@@ -45,4 +45,4 @@ def test_the_clock_lasts_past_the_longest_deck():
         ends.append(int(m.group(1)))
     assert clk_inc.END_US > max(ends)
     assert clk_inc.FINE_CYCLES + 1 == clk_inc.PARK_US
-    assert clk_inc.PARK_US * 1.0 > 135.01     # done at 135.01 us: every calibration edge is fine
+    assert clk_inc.PARK_US * 1.0 > 165.01     # done at 165.01 us: every calibration edge is fine

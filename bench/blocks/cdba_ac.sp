@@ -31,10 +31,10 @@ vx0 x0 0 0.3
 * --- D1: buffer loop broken between w1 (driving side) and fb1 ---------------------------------------
 iib1 vdd ib1 143n
 rib1 vdd ib1 100Meg
-XBI1 ib1 en nb1 pb1 vref1 nc1 pc1 nx1 vg1 vddi1 vdd 0 cdba_bias
+XBI1 ib1 en nb1 pb1 vref1 nc1 pc1 nx1 vg1 pt1 nf1 vddi1 vdd 0 cdba_bias
 XFP1 p1 p1 dap1 dbp1 pdp1 vref1 vg1 pb1 nc1 pc1 vddi1 0 cdba_fol
 XFN1 n1 n1 dan1 dbn1 pdn1 vref1 vg1 pb1 nc1 pc1 vddi1 0 cdba_fol
-XCP1 z1 zc1 dbp1 dan1 pdp1 dbn1 nc1 pc1 vddi1 0 cdba_copy
+XCP1 z1 zc1 p1 n1 pt1 nf1 nc1 pc1 vddi1 0 cdba_copy
 XB1 z1 fb1 w1 nb1 pb1 nx1 vddi1 0 cdba_buf
 vi1 w1 fb1 dc 0 ac 0
 ii1 0 w1 dc 0 ac 0
@@ -50,10 +50,10 @@ cwl1 wl1 0 50f
 * --- D2: p follower loop broken between p2 (terminal) and p2s (sensing bulk), terminal open ----------
 iib2 vdd ib2 143n
 rib2 vdd ib2 100Meg
-XBI2 ib2 en nb2 pb2 vref2 nc2 pc2 nx2 vg2 vddi2 vdd 0 cdba_bias
+XBI2 ib2 en nb2 pb2 vref2 nc2 pc2 nx2 vg2 pt2 nf2 vddi2 vdd 0 cdba_bias
 XFP2 p2 p2s dap2 dbp2 pdp2 vref2 vg2 pb2 nc2 pc2 vddi2 0 cdba_fol
 XFN2 n2 n2 dan2 dbn2 pdn2 vref2 vg2 pb2 nc2 pc2 vddi2 0 cdba_fol
-XCP2 z2 zc2 dbp2 dan2 pdp2 dbn2 nc2 pc2 vddi2 0 cdba_copy
+XCP2 z2 zc2 p2 n2 pt2 nf2 nc2 pc2 vddi2 0 cdba_copy
 XB2 z2 w2 w2 nb2 pb2 nx2 vddi2 0 cdba_buf
 vi2 p2 p2s dc 0 ac 0
 ii2 0 p2 dc 0 ac 0
@@ -64,10 +64,10 @@ cw2 w2 0 50f
 * --- D3: n follower loop broken between n3 and n3s, terminal open ------------------------------------
 iib3 vdd ib3 143n
 rib3 vdd ib3 100Meg
-XBI3 ib3 en nb3 pb3 vref3 nc3 pc3 nx3 vg3 vddi3 vdd 0 cdba_bias
+XBI3 ib3 en nb3 pb3 vref3 nc3 pc3 nx3 vg3 pt3 nf3 vddi3 vdd 0 cdba_bias
 XFP3 p3 p3 dap3 dbp3 pdp3 vref3 vg3 pb3 nc3 pc3 vddi3 0 cdba_fol
 XFN3 n3 n3s dan3 dbn3 pdn3 vref3 vg3 pb3 nc3 pc3 vddi3 0 cdba_fol
-XCP3 z3 zc3 dbp3 dan3 pdp3 dbn3 nc3 pc3 vddi3 0 cdba_copy
+XCP3 z3 zc3 p3 n3 pt3 nf3 nc3 pc3 vddi3 0 cdba_copy
 XB3 z3 w3 w3 nb3 pb3 nx3 vddi3 0 cdba_buf
 vi3 n3 n3s dc 0 ac 0
 ii3 0 n3 dc 0 ac 0

@@ -58,7 +58,9 @@ VD vrep inpc pwl(0 0 22.5u 0 22.6u {-d0} 31.5u {-d0} 31.6u 0 40.5u 0 40.6u {-d1}
 XC inpc vsc az step latch en cmp vdd vss comp
 * the SAR's input pin
 CCMP cmp vss 5f
-.options reltol=1e-4 method=gear
+* 1 TOhm from every node: the held nodes have no DC path with their switches open, and the operating
+* point failed at ss_cold without it (gmin and source stepping; make crossings)
+.options reltol=1e-4 method=gear rshunt=1e12
 .control
 set num_threads=1
 save v(vdd) v(vrep) v(vsc) v(cmp) v(clk) v(latch) v(az) v(inpc) v(phi1)

@@ -62,10 +62,10 @@ RST sts step 1k
 * DAC
 XDAC iref b0 b1 b2 b3 b4 b5 ib1 ib2 ib3 ib4 en vdd vss idac
 * FILTER CELLS' IB INPUTS
-* each cell's pin diode, 1u/4u as in cdba_bias; its pin switch is on
-XL1 ib1 ib1 vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL2 ib2 ib2 vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL3 ib3 ib3 vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* each cell's pin diode, 4u/100u as in cdba_bias; its pin switch is on
+XL1 ib1 ib1 vss vss sg13_lv_nmos w=4u l=100u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XL2 ib2 ib2 vss vss sg13_lv_nmos w=4u l=100u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XL3 ib3 ib3 vss vss sg13_lv_nmos w=4u l=100u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * TUNE CELL
 * 20 fF of wire on ib4, as in the macro
 CW_IB4 ib4 vss 20f

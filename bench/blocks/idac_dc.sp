@@ -1,11 +1,11 @@
 idac_dc: DAC currents at codes 0, 27 and 63 with the replica on and parked, tracking, settling, start-up
-* Question: does idac deliver ib4 = Ibase (1 + code/64) and ib1..ib3 = Ibase (1 + (code+1)/64) from the PTAT
-* reference, with ib1/ib4 = (65+code)/(64+code), settle to 1% within 3 us, start from a supply ramp and keep
+* Question: does idac deliver ib4 = Ibase (1 + (code+2)/64) and ib1..ib3 = Ibase (1 + code/64) from the PTAT
+* reference, with ib1/ib4 = (64+code)/(66+code), settle to 1% within 3 us, start from a supply ramp and keep
 * its currents with the pin at 0.5 V?
 * Outside world: supply ramp 0 -> vdd in 10 us; iref: a PTAT sink 100 nA T/300.15 K that ramps with the
 * supply, in parallel with its 100 MOhm || 0.5 pF output impedance; bits and en: ideal PWL levels with
 * 10 ns edges through 1 kOhm into the project's drv buffers, as in the chip.
-* Loads: each ib pin into the CDBA's bias diode (sg13_lv_nmos w=1u l=4u to vss) plus 50 fF of estimated
+* Loads: each ib pin into the CDBA's bias diode (sg13_lv_nmos w=4u l=100u to vss) plus 50 fF of estimated
 * wire. A second idac, identical and driven by the same bits, has its four pins held at 0.5 V through
 * 1 kOhm: the compliance check at the top of the pin's range.
 * Sequence (20 us a state after 40 us for start-up; currents read 1 us before each state ends):
@@ -69,10 +69,10 @@ VM1 ib1 l1 0
 VM2 ib2 l2 0
 VM3 ib3 l3 0
 VM4 ib4 l4 0
-XL1 l1 l1 vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL2 l2 l2 vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL3 l3 l3 vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL4 l4 l4 vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XL1 l1 l1 vss vss sg13_lv_nmos w=4u l=100u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XL2 l2 l2 vss vss sg13_lv_nmos w=4u l=100u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XL3 l3 l3 vss vss sg13_lv_nmos w=4u l=100u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XL4 l4 l4 vss vss sg13_lv_nmos w=4u l=100u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 CW1 ib1 vss 50f
 CW2 ib2 vss 50f
 CW3 ib3 vss 50f
@@ -100,7 +100,7 @@ let i3 = i(vm3)*1e9
 let i4 = i(vm4)*1e9
 let ir = i(vmr)*1e9
 let idd = -i(vdda)*1e9
-* --- currents in each state (nA) and tracking against (65+code)/(64+code)
+* --- currents in each state (nA) and tracking against (64+code)/(66+code)
 meas tran iref_na find ir at=39u
 meas tran ib1_c0_na find i1 at=39u
 meas tran ib2_c0_na find i2 at=39u
@@ -131,9 +131,9 @@ let ibase_err_pct = 100*(ib4_c0_na/iref_na - 1)
 let ratio_c0 = ib1_c0_na/ib4_c0_na
 let ratio_c27 = ib1_c27_na/ib4_c27_na
 let ratio_c63 = ib1_c63_na/ib4_c63_na
-let ratio_err_c0_pct = 100*(ratio_c0/(65/64) - 1)
-let ratio_err_c27_pct = 100*(ratio_c27/(92/91) - 1)
-let ratio_err_c63_pct = 100*(ratio_c63/(128/127) - 1)
+let ratio_err_c0_pct = 100*(ratio_c0/(64/66) - 1)
+let ratio_err_c27_pct = 100*(ratio_c27/(91/93) - 1)
+let ratio_err_c63_pct = 100*(ratio_c63/(127/129) - 1)
 let gain_err_c63_pct = 100*(ib4_c63_na/ib4_c0_na/(127/64) - 1)
 let gain_err_c27_pct = 100*(ib4_c27_na/ib4_c0_na/(91/64) - 1)
 print iref_na ibase_err_pct ileak_pct

@@ -1,7 +1,7 @@
 tune_seq: where does the tune cell with its comparator balance, taken through the whole calibration's own trial codes?
 * The tune cell, phase generator and comparator as in comp_tran.sp, with az and step on the SAR's schedule for
 * six bits (SETTLE from 1 us, then LOW 9, HIGH 8, DECIDE 1 cycles a bit). The bias is a DAC-like source
-* Ibase T/300.15 (1 + code/64.5) behind 100 MOhm || 0.52 pF, Ibase the DAC's own at the corner (idac_dc:
+* Ibase T/300.15 (1 + (code + 2)/64.5) behind 100 MOhm || 0.52 pF, Ibase the DAC's own at the corner (idac_dc:
 * 107.9 nA at tt, 105.3 at ss_cold, 111.2 at ff_hot); the code steps through the trial codes that the whole
 * calibration took at the corner (make decisions: tt 32 16 24 28 30 29, ss_cold 32 48 56 52 54 53, ff_hot
 * 32 16 8 12 10 9), chosen by the supply. Csc and the hold unit are 2.5 pF units, Csc with cwcsc of wire
@@ -41,9 +41,10 @@ VAZ azs 0 pwl(0 0 1.010u 0 1.012u {vdd} 22.010u {vdd} 22.012u 0 31.010u 0 31.012
 RAZ azs az 1k
 VST sts 0 pwl(0 0 22.010u 0 22.012u {vdd} 30.010u {vdd} 30.012u 0 40.010u 0 40.012u {vdd} 48.010u {vdd} 48.012u 0 58.010u 0 58.012u {vdd} 66.010u {vdd} 66.012u 0 76.010u 0 76.012u {vdd} 84.010u {vdd} 84.012u 0 94.010u 0 94.012u {vdd} 102.010u {vdd} 102.012u 0 112.010u 0 112.012u {vdd} 120.010u {vdd} 120.012u 0)
 RST sts step 1k
-* DAC-law current through the trial codes, 1/64.5 of Ibase a code (idac_dc at each corner)
+* DAC-law current through the trial codes, 1/64.5 of Ibase a code (idac_dc at each corner), with ib4's two
+* always-on units
 VCC cc 0 pwl(0 {c5} 31.010u {c5} 31.012u {c4} 49.010u {c4} 49.012u {c3} 67.010u {c3} 67.012u {c2} 85.010u {c2} 85.012u {c1} 103.010u {c1} 103.012u {c0})
-BIB vdd ib I = {ibase}*(temper+273.15)/300.15*(1 + v(cc)/64.5)
+BIB vdd ib I = {ibase}*(temper+273.15)/300.15*(1 + (v(cc) + 2)/64.5)
 RIB ib vss 100Meg
 CIB ib vss 0.52p
 XPH clk en phi1 phi2 latch vdd vss nonovl

@@ -66,7 +66,9 @@ CW2A csc2 vss 30f
 CW2B chold2 vss 30f
 XS2R vrep2 vcm cap_cmim w=37u l=37u
 XS2S vsc2 vcm cap_cmim w=37u l=37u
-.options reltol=1e-4 method=gear
+* 1 TOhm from every node: the held nodes have no DC path with their switches open, and the operating
+* point failed at ss_cold without it (gmin and source stepping; make crossings)
+.options reltol=1e-4 method=gear rshunt=1e12
 .control
 set num_threads=1
 save v(vrep0) v(vsc0) v(vrep1) v(vsc1) v(vrep2) v(vsc2) v(xt1.zr) v(chold1) v(xt1.vrf) v(phi1) v(xt1.sg) v(xt1.sd)

@@ -1,7 +1,7 @@
 // tb_elbiq_sar: the SAR and sequencer against an ideal comparator, for every threshold code.
 // The comparator says 1 (keep the bit) while the trial code is below the threshold T, as the replica
 // does while its bias current is too small. The search must end at T - 1 (0 for T = 0), with done
-// exactly 130 cycles after reset release, oor at 0 and 63 only, az and step never high together, and
+// exactly 160 cycles after reset release, oor at 0 and 63 only, az and step never high together, and
 // no unknown output after reset. Prints "N passed, N failed".
 `timescale 1ns / 1ps
 module tb_elbiq_sar;
@@ -35,8 +35,8 @@ module tb_elbiq_sar;
         @(posedge clk);
         #1 cycles++;
       end
-      if (!done || cycles != 130) begin
-        $display("FAIL: T=%0d done after %0d cycles (want 130)", threshold, cycles);
+      if (!done || cycles != 160) begin
+        $display("FAIL: T=%0d done after %0d cycles (want 160)", threshold, cycles);
         failed++;
       end else if (code !== 6'((threshold > 0) ? threshold - 1 : 0)) begin
         $display("FAIL: T=%0d ended at code %0d", threshold, code);

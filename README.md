@@ -18,7 +18,7 @@ ratio.
        │                              │ CDBA2 │ w2 ──► n3 ┌───────┐
        │                              └───────┘           │ CDBA3 │ zc3 ──► ilp (low-pass)
        └───────────────────────────────────────────── z3 ─┘───────┘
- iref (PTAT) ──► idac ──► ib1 ib2 ib3 (filter, one LSB unit more)    ib4 ──► tune (replica CDBA wired as CDBA1)
+ iref (PTAT) ──► idac ──► ib1 ib2 ib3 (filter)    ib4 (two LSB units more) ──► tune (replica CDBA wired as CDBA1)
  clk ──► nonovl ──► phi1 phi2 latch ──► tune: Csc toggle, hold unit, track-and-holds on vrep and vsc
  vrep, vsc ──► comp (preamp with input offset storage ──► StrongARM ──► SR latch) ──► cmp
  rtl/elbiq_sar.sv: clk rst_n cmp ──► code[5:0] az step en done oor  (drv buffers into the macro)
@@ -27,29 +27,32 @@ ratio.
 ## Results
 
 Every block as transistors: schematic (hand-written SPICE with junction areas and estimated wire loads), with
-the capacitor array drawn and its extracted netlist in every bench. Each figure names the run that made it.
+the capacitor array drawn and its extracted netlist in every bench. The CDBA is drawn too, DRC and LVS clean
+with its own rows on its extracted netlist; the whole-circuit benches still simulate its schematic
+(signoff/pending, layout_cdba). Each figure names the run that made it.
 What is not met or not built is listed in signoff/pending, with its reason; the full table over corners and
 mismatch is signoff's own, printed by .ci/run.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | run | source |
 |---|---|---|---|---|---|---|
-| centre frequency after calibration | 19 to 21 kHz | 20.114 kHz (code 27) | 19.845 kHz (code 51) | 20.541 kHz (code 8) | signoff sim cal --corner C | schematic, caparray extracted |
-| Q | 1.7 to 2.3 | 1.856 | 1.860 | 1.808 | the same cal runs | schematic, caparray extracted |
-| calibration time | at most 200 us | 129.5 us | 129.5 us | 129.5 us | the same cal runs | schematic, caparray extracted |
-| power after calibration, clock running | at most 30 uW at tt | 19.78 uW | 18.62 uW | 23.18 uW | the same cal runs | schematic, caparray extracted |
-| band-pass THD at a quarter of Ibias(code) | at most -40 dB | -52.37 dB | -51.14 dB | -46.70 dB | signoff sim thd --corner C | schematic, caparray extracted |
-| band-pass THD at a half of Ibias(code) (stretch) | at most -40 dB | -47.50 dB | -46.01 dB | -41.14 dB | signoff sim thd_half --corner C | schematic, caparray extracted |
-| buffer phase margin | at least 50 deg | 54.4 | 53.7 | 60.4 | signoff sim stab | schematic |
-| other loops' phase margin (followers, preamp storing, replica z-w-p-z) | at least 50 deg | 57.9 | 50.9 | 56.3 | signoff sim stab | schematic |
-| f0 over the 20 mismatch samples | each 19 to 21 kHz | 6 of 20 inside, 13.98 to 27.96 kHz | | | .ci/run of 25 December (signoff run, cal over 20 samples, step at 212 us) | schematic, caparray extracted |
-| start-up: every bias net within 10 mV of steady after a 10 us ramp | started | 1 | 0 (w1, z1 30 mV off) | 1 | .ci/run | schematic, caparray extracted |
-| systematic f0 error (architecture's budget) | +-1% | +0.57% | -0.78% | +2.7% | the cal runs against 20 kHz | schematic, caparray extracted |
+| centre frequency after calibration | 19 to 21 kHz | 19.996 kHz (code 27) | 19.571 kHz (code 43) | 20.358 kHz (code 12) | signoff sim signoff/elbiq.toml cal thd thd_half -j 8, 25 December | schematic, caparray extracted |
+| Q | 1.7 to 2.3 | 2.088 | 2.069 | 2.111 | the same run | schematic, caparray extracted |
+| calibration time | at most 200 us | 159.5 us | 159.5 us | 159.5 us | the same run | schematic, caparray extracted |
+| power after calibration, clock running | at most 30 uW at tt | 22.68 uW | 21.56 uW | 25.64 uW | the same run | schematic, caparray extracted |
+| band-pass THD at a quarter of Ibias(code) | at most -40 dB | -45.05 dB | -47.46 dB | -42.56 dB | the same run | schematic, caparray extracted |
+| band-pass THD at a half of Ibias(code) (stretch) | at most -40 dB | -38.89 dB | -41.52 dB | -36.46 dB | the same run | schematic, caparray extracted |
+| buffer phase margin | at least 50 deg | 57.0 | 60.9 | 61.6 | signoff sim stab --corner C | schematic |
+| other loops' phase margin (followers, preamp storing, replica z-w-p-z) | at least 50 deg | 57.9 | 50.9 | 56.3 | signoff sim stab --corner C | schematic |
+| f0 over the 20 mismatch samples | each 19 to 21 kHz | 17 of 20 inside, 18.42 to 21.28 kHz (sigma 3.3%) | | | the same run | schematic, caparray extracted |
+| start-up: every bias net within 10 mV of steady after a 10 us ramp | started | 1 | 0 (iin, w2, z2, w3 26 mV off; settled by 250 us) | 1 | signoff sim startup --corner C | schematic, caparray extracted |
+| systematic f0 error (architecture's budget) | +-1% | -0.02% | -2.1% | +1.8% | the cal runs against 20 kHz | schematic, caparray extracted |
 | capacitor array: DRC, LVS, C1/C2, C1/Csc | clean; 3.96..4.04; 15.84..16.16 | clean, 48 devices match; 3.9885..3.9906; 15.90..15.92 (all corners) | | | signoff run signoff/caparray.toml | extracted |
+| CDBA: DRC, LVS; Reff at 110 / 190 nA straddles the SC resistor's 399 kOhm | clean; above / below 399.4 kOhm | clean, 136 MOSFETs and 3 MIMs match, 13165 um2; 496.4 / 318.1 kOhm | 477.7 / 308.8 kOhm | 539.4 / 339.0 kOhm | signoff run signoff/cdba.toml | extracted (the whole-circuit benches still simulate the CDBA's schematic) |
 
 The z offset (a stretch row) and the rest are run by .ci/run at every corner and sample; their
 figures are in its report (build/signoff/elbiq/) and, where unmet, in signoff/pending. The whole-circuit runs
 go through at every corner with the clock written as PWL along its edges during the calibration (design
-review R4) and with two corners an edge after done, each about 12 to 16 minutes of one core
+review R4) and with two corners an edge after done, each about 15 to 20 minutes of one core with the copy cell
 (doc/profile.md). f0 and Q come from the band-pass ring-down after a 40 nA input step, by a damped sine
 fitted on a fitted final level (scripts/elbiq_measure.py). doc/datasheet.md has the calibration's timing,
 its decisions at each corner, the curves and the blocks.
@@ -59,7 +62,7 @@ its decisions at each corner, the curves and the blocks.
 - Ports of the macro (ip/elbiq.spice): `iin ihp ibp ilp iref clk b0..b5 az step en cmp vdd vss`. iin is a
   current into node n1; the outputs are currents sunk from their nodes (hold them between about 0.3 V and
   vdd - 0.3 V). iref takes a PTAT current of 100 nA at 300 K. The logic is rtl/elbiq_sar.sv; its code, az,
-  step and en drive the macro, its cmp input comes from it. Calibration ends 130 clock cycles after reset
+  step and en drive the macro, its cmp input comes from it. Calibration ends 160 clock cycles after reset
   release (done rises); oor flags a code of 0 or 63.
 - The source at iin may add at most 0.2 pF to node n1: n1 lies inside the biquad's loop, and more capacitance
   there moves Q (doc/datasheet.md).
@@ -81,14 +84,15 @@ On a fresh machine each of these does all of its set-up (Debian packages by name
   cal_time_us, code, f0_khz, q, power_uw.
 - `make check`: the tests (the project's measurements against known answers, the SAR against an ideal
   comparator in Icarus), then `signoff run` on every configuration in signoff/, then the pending list. CI
-  (`.ci/run`) runs this; it prints its own time (3445 s on 8 cores on 25 December).
+  (`.ci/run`) runs this; it prints its own time (3322 s on 8 cores on 25 December, before the copy cell and the longer settle
+  phase, which make each whole-circuit run about a quarter longer).
 - `make bench B=stab CORNER=ss_cold`: one bench at one corner while designing.
 - `make plots`: the datasheet's ring-down plot from a cal run at tt (needs Matplotlib, which set-up installs).
 - `make decisions`: the cal run at each corner and every decision's held residue against cmp (doc/img/decisions.png).
 - `make f0-code`: f0 and Q against the forced code by .ac at each corner, and the code that centres 20 kHz.
 - `make dac-range`: the replica's DC balance code over MOS x cap corner x 0 and 70 C and 20 seeds at each corner, against 4..59 (doc/dac_range.md).
 - `make crossings`: each block's shortest bench at ss_cold, ff_hot and the corners that cross them (ss with res and cap bcs, ff with wcs, ff 70 C at 0.85 V), three runs at a time, into build/crossings/crossings.csv (doc/crossings.md).
-- `make layout`, `make layout-png`: the capacitor array drawn with the kit's PCells (build/layout/caparray.gds) and its picture.
+- `make layout`, `make layout-png`: the capacitor array and the CDBA drawn with the kit's PCells (build/layout/caparray.gds, cdba.gds) and their pictures.
 - `scripts/run_block.sh bench/blocks/cdba_vi.sp RUNDIR [tt|ss_cold|ff_hot|MOS_CAP_TEMP[_VDD]]`: a block bench in plain ngspice.
 
 ## Where things are
@@ -96,11 +100,10 @@ On a fresh machine each of these does all of its set-up (Debian packages by name
 | path | what |
 |---|---|
 | ip/ | the blocks, one subcircuit a file: cdba, idac, tune, preamp, strongarm, comp, nonovl, drv, caparray, elbiq |
-| ip/alt/ | a candidate CDBA (copies from the terminal voltages by bulk-driven pairs), simulated at block level, not yet in the circuit (doc/failures.md) |
 | rtl/ | the SAR and sequencer (SystemVerilog) |
 | bench/ | the benches of the specification's rows (cal, thd, thd_half, stab, startup, offset), the d_cosim wrapper, block benches under bench/blocks |
 | scripts/ | the project's measurements (ring-down, THD, phase margin, decisions), plots, set-up, the block-bench runner, the benches' clock (clk_inc.py writes bench/clk_1mhz.inc: `make clk-inc`) |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
 | tests/ | known-answer tests of the measurements, the SAR's Icarus bench, test decks in tests/cases |
 | doc/ | the review table (design_review.rst), design failures, datasheet and its plots (img/), the CDBA matching analysis (cdba_matching.md), the DAC range (dac_range.md), the blocks at crossed corners (crossings.md), the cal deck's profile (profile.md) |
-| layout/ | the klayout.db script that draws the capacitor array |
+| layout/ | the klayout.db scripts that draw the capacitor array and the CDBA |

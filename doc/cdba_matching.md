@@ -1,8 +1,9 @@
-# CDBA matching: analysis (no candidate cell built yet)
+# CDBA matching: analysis
 
-What was run: nothing. The kit's mismatch figures were read from its model files; the group shares are the
-measured ones in the header of the present cell (cdba_mc at tt, 30 pairs, one group's mismatch on at a time).
-Every other figure below is hand arithmetic, marked as an estimate.
+What was run for the analysis: nothing. The kit's mismatch figures were read from its model files; the group
+shares are the measured ones of the first cut (cdba_mc at tt, 30 pairs, one group's mismatch on at a time).
+Every other figure below is hand arithmetic, marked as an estimate. The cell built on its conclusion, and
+its measured figures, are at the end.
 
 ## The kit's mismatch figures (lv devices, mos_*_mismatch sections)
 
@@ -89,5 +90,17 @@ line Q (V2) found the same ceiling by simulation: about 4% per cell.
    terminals (charge injection, more devices). The trim fails the calibration-time row unless the bits
    settle in far fewer cycles.
 
-Conclusion: option 1 (the terminal current from the pair's drains, a large bias chain). It is not built yet.
+Conclusion: option 1 (the terminal current from the pair's drains, a large bias chain).
+
+## The cell built on it (ip/cdba.spice)
+
+Option 1 was built in a form that keeps the class-AB followers as they were: the followers set the terminals'
+impedance only, and z and zc each take G (V(p) - V(n)) from a bulk-driven pair of their own with the bulks
+on the terminals, so the diode-to-shunt and shunt-to-copy ratios leave Reff's path; the one ratio left is
+the folded side's 4u/4u PMOS mirror, which carries half the signal. The ib chain to the copy tails is of
+4u/100u NMOS (400 um2) and 2u/20u PMOS (40 um2) devices. Measured (bench/blocks/cdba_mc.sp, 30 pairs, seed
+20261223): the sigma of Reff_A/Reff_B is 1.34% at tt, against 1.15% for the architecture's budget and 15% for
+the first cut. The cost: 6.98 uW a cell at tt (50 ib) against 6 uW, about 12 pF on the ib pin's node (a
++12% ib step settles to 0.1% in 33 us), and the n-to-z lag at 2.7 MHz. The runs and the remaining terms are
+in the datasheet (cdba, Reached) and in Design failures (cdba: resistance mismatch).
 

@@ -177,3 +177,10 @@ crossings. Both lie 2.4 to 3.0 codes below the centring codes here. At the named
 - Not covered by these runs: the saturation margin of each device (the other half of R7's check; no block
   bench prints it), cdba_ac's loop gains and lags, mismatch, and the whole calibration at the crossings (the
   cal bench runs at the named corners only).
+
+Since then (first cut of the CDBA replaced by the copy cell; not a rerun of the target): tune_step.sp and
+comp_tran.sp carry `.options rshunt=1e12` (1 TOhm from every node; the held nodes had no DC path with their
+switches open). At ss_cold, run alone with scripts/run_block.sh, tune_step's operating point is found by
+source stepping and comp_tran's by dynamic gmin stepping; comp_tran still decides 2 of 4 wrong there (cmp 0
+0 0 0). The block figures of the cdba rows above are the first cut's; the copy cell's, at the named corners,
+are in the datasheet (cdba, Reached). `make crossings` has not been run again.

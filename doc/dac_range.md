@@ -155,3 +155,8 @@ current window of (1 + 60/64)/(1 + 4/64) = 1.824. Scaling Ibase by k moves every
   - The range can be met only by the matching fix (design review R5, V3). At the budget's matching (Reff 0.8%
     per cell, DAC 0.2%; sigma about 0.82% in current), 3 sigma at each end widens 1.642 to 1.725. That fits
     the window of 1.824 with the centred shift above (k = 0.941), leaving 2.8% at each end.
+
+With the copy cell (ip/cdba.spice since its third matching attempt) and ib4 two LSB units above ib1..ib3, only
+the three named corners were run again (make dac-range-tt dac-range-ss_cold dac-range-ff_hot, 25 December):
+balance codes 21.60 / 39.44 / 6.44, all inside 4..59; the whole calibrations land 5.4, 3.6 and 5.6 codes above
+them (codes 27, 43, 12). The grid and the seeds above are the first cut's and have not been run again.

@@ -2,15 +2,16 @@
 
 ELBIQ selects a 20 kHz tone at Q = 2 from a current input: a current-mode band-pass biquad of three
 ZC-CC-CDBAs whose resistors are the input resistances of bulk-driven current followers, with C1 = 40 pF and
-C2 = 10 pF of MIM. At reset a 6-bit successive-approximation search (rtl/elbiq_sar.sv, 130 clock cycles)
+C2 = 10 pF of MIM. At reset a 6-bit successive-approximation search (rtl/elbiq_sar.sv, 160 clock cycles)
 sets the followers' bias current until a replica CDBA's resistance equals a 2.5 pF switched-capacitor
 resistor at the 1 MHz clock, so f0 follows the clock and a capacitor ratio. After the search the code is
-held, the replica and comparator are parked, and the filter draws about 20 uW.
+held, the replica and comparator are parked, and the whole macro draws about 22 to 26 uW.
 
 Each figure names the run that made it and says where it comes from: "schematic" is hand-written SPICE of
 ip/ with junction areas and estimated wire loads; "caparray extracted" means the drawn capacitor array's
 extracted netlist (capacitance only) in place of its schematic, as signoff/elbiq.toml runs every bench.
-Nothing else is drawn yet. What is not met or not built is in signoff/pending.
+The CDBA is drawn as well (its block section); "extracted" beside a CDBA figure means its own extracted
+netlist in signoff/cdba.toml's bench, and the whole-circuit benches still take its schematic. What is not met or not built is in signoff/pending.
 
 ## Interface
 
@@ -35,10 +36,11 @@ Nothing else is drawn yet. What is not met or not built is in signoff/pending.
 
 ## Calibration
 
-The SAR counts clock cycles: SETTLE 22 (en = 1, az = 1, code 100000), then for each bit from the MSB LOW 9
+The SAR counts clock cycles: SETTLE 52 (en = 1, az = 1, code 100000; the CDBA's 4u/100u ib chain settles from
+its parked state, Design failures), then for each bit from the MSB LOW 9
 (az = 1, step low: the preamplifier stores its offset and both low levels), HIGH 8 (az = 0, step high) and
 DECIDE 1 (az = 0, step low: the comparator's one strobe of the bit, at the clock's fall); the bit is kept
-when cmp = 1 at the edge that ends DECIDE. 22 + 6 x 18 = 130 cycles; done rises 129.5 us after reset
+when cmp = 1 at the edge that ends DECIDE. 52 + 6 x 18 = 160 cycles; done rises 159.5 us after reset
 release. Timing within a cycle (architecture, calibration timing):
 
 | event | when |
@@ -55,103 +57,81 @@ residue against cmp is printed by the cal bench and gathered by `make decisions`
 
 ![decisions](img/decisions.png)
 
-Every decision of the three calibrations (tt, ss_cold, ff_hot; schematic, caparray extracted) agrees with the
-sign of its held residue; the smallest residues decided were 35 uV (tt, bit 0), 3.9 uV (ss_cold, bit 0) and
-142 uV (ff_hot, bit 0). Run: the cal runs behind the results table (signoff sim cal at each corner), the
-same decks `make decisions` runs.
+In the three calibrations (tt, ss_cold, ff_hot; schematic, caparray extracted) every decision beyond 0.1 mV
+agrees with the sign of its held residue; one within it went the other way (tt, bit 0: -9.8 uV, cmp 1, the
+comparator's residual offset). The smallest residues decided were 9.8 uV (tt), 49 uV (ss_cold) and 8.5 uV
+(ff_hot). Run: the cal runs behind the results table (signoff sim cal thd thd_half -j 8 of 25 December), read
+by scripts/elbiq_measure.py decisions and scripts/plot_decisions.py, as `make decisions` does.
 
 ## Results
 
-Schematic, with the capacitor array extracted; the runs are `signoff sim signoff/elbiq.toml cal --corner C`
-(the cal bench, whole circuit with the SAR in d_cosim, PWL clock). The full table over the corners and
-the mismatch samples is signoff's, from .ci/run.
+Schematic, with the capacitor array extracted; the runs are `signoff sim signoff/elbiq.toml cal thd
+thd_half -j 8` of 25 December on the committed circuit (the cal bench, whole circuit with the SAR in
+d_cosim, PWL clock; the same run gave the 20 mismatch samples). The full table over the corners and the
+mismatch samples is signoff's, from .ci/run.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 after calibration | 19 to 21 kHz | 20.114 kHz (code 27) | 19.845 kHz (code 51) | 20.541 kHz (code 8) |
-| Q | 1.7 to 2.3 | 1.856 | 1.860 | 1.808 |
-| calibration time | at most 200 us | 129.5 us | 129.5 us | 129.5 us |
-| power after calibration | at most 30 uW (tt) | 19.78 uW | 18.62 uW | 23.18 uW |
-| band-pass THD, tone a quarter of Ibias(code) | at most -40 dB | -52.37 dB | -51.14 dB | -46.70 dB (signoff sim thd) |
-| band-pass THD, tone a half of Ibias(code) (stretch) | at most -40 dB | -47.50 dB | -46.01 dB | -41.14 dB (signoff sim thd_half) |
-| code that centres 20 kHz (.ac, code forced) | | 25.35 | 50.88 | 4.97 |
-| systematic f0 error (f0 of the cal run against 20 kHz) | +-1% (architecture, f0 budget) | +0.57% | -0.78% | +2.7% |
+| f0 after calibration | 19 to 21 kHz | 19.996 kHz (code 27) | 19.571 kHz (code 43) | 20.358 kHz (code 12) |
+| Q | 1.7 to 2.3 | 2.088 | 2.069 | 2.111 |
+| calibration time | at most 200 us | 159.5 us | 159.5 us | 159.5 us |
+| power after calibration | at most 30 uW (tt) | 22.68 uW | 21.56 uW | 25.64 uW |
+| band-pass THD, tone a quarter of Ibias(code) | at most -40 dB | -45.05 dB | -47.46 dB | -42.56 dB (signoff sim thd) |
+| band-pass THD, tone a half of Ibias(code) (stretch) | at most -40 dB | -38.89 dB | -41.52 dB | -36.46 dB (signoff sim thd_half) |
+| code that centres 20 kHz (.ac, code forced) | | 25.3 | 44.0 | 9.0 |
+| systematic f0 error (f0 of the cal run against 20 kHz) | +-1% (architecture, f0 budget) | -0.02% | -2.1% | +1.8% |
+| f0 over the 20 mismatch samples (tt) | each 19 to 21 kHz | 17 of 20 inside, 18.42 to 21.28 kHz (sigma 3.3%) | | |
 
 ### Systematic f0, term by term
 
-Each step below is one run; its figure is the balance code, ib4's code (a real number) where the held
-residue vrep - vsc changes sign, read between the two trial codes of opposite sign nearest to it. The
-difference to the step above is the term that step adds.
+The copy cell (ip/cdba.spice since its third matching attempt) changed the replica and the filter alike;
+what separates the calibrated f0 from 20 kHz is the search through the tune cell, whose terms were split on
+the first cut (below). With the copy cell:
 
-| step | the term it adds | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| filter's centring code, schematic array, plus the replica's missing LSB unit (design review L2) | | 25.35 + 1 | 50.88 + 1 | 4.97 + 1 | make f0-code |
-| the replica's DC balance against 1/(f_clk Csc) | the replica's resistance against the filter's at the same current, the capacitor ratio's -0.53% included | 22.47 (-3.9) | 46.67 (-5.2) | 3.41 (-2.6) | make dac-range |
-| the tune cell and comparator through the calibration's own codes, 30 fF on csc | the SC node's switch junctions and channel charge, 30 fF of wire, the settling of both steps, the comparator's storage | about 27.1 (+4.6) | about 51.6 (+4.9) | about 8.0 (+4.6) | bench/blocks/tune_seq.sp |
-| the whole circuit, 30 fF of top-level wire on csc | the extracted array's wiring (40 fF on csc, 35 fF on the hold unit), the DAC and logic buffers | 28.0 (+0.9) | 52.8 (+1.2) | 9.3 (+1.3) | make decisions (cal, before the change below) |
-| the whole circuit, csc kept short (4 fF) | | 27.2 (-0.8) | 51.3 (-1.5) | 8.6 (-0.7) | signoff sim cal --corner C |
-| final code: the search keeps a bit while the current is too small | | 27 | 51 | 8 | the same cal runs |
-| f0 against 20 kHz | | +0.57% | -0.78% | +2.7% | the same cal runs |
+| step | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| filter's centring code (.ac, code forced, schematic array) | 25.29 | 44.00 | 8.98 | make f0-code |
+| the replica's DC balance against 1/(f_clk Csc), ib4 two units up | 21.61 | 39.44 | 6.44 | make dac-range (the three named corners) |
+| the whole search's final code | 27 | 43 | 12 | the cal runs above |
+| f0 against 20 kHz | -0.02% | -2.1% | +1.8% | the cal runs above |
 
-"About": the tune_seq figures move by up to half a code with the bit read, since each bit comes after a
-different code step. In f0 the replica's static term is nearly the same at every corner (-3.5, -3.7, -3.3%;
-0.91, 0.71 and 1.25% of f0 a code), while the SC node's terms are larger at ff_hot (+4.2, +3.5, +5.8% for the
-third step). tune_seq at tt with 1, 30 and 70 fF on csc balances at about 26.2, 27.1 and 28.2: 0.029 code, or
-0.03% of f0, a fF of parasitic on the switched node. So the tune cell's SC switches sit at the array's csc
-port (ip/elbiq.spice, 4 fF of wire where 30 fF stood): tt and ss_cold are now inside +-1%, ff_hot is not. The
-.ac sweep uses the schematic array; the extracted array's wiring on C1 and C2 lowers f0 by about 1.1% at a
-given code, which the cal runs include. What is left at ff_hot is the SC node's excess over tt (third step).
-Split in part by tune_seq variants: the comparator (its storage against fixed 2.05 pF loads) adds about 0.2
-code at tt and none at ff_hot; the bench's 30 fF of wire on csc 0.9 code at tt and 0.6 at ff_hot (1 fF:
-about 26.2 and 7.7); the rest, the switches' junctions and channel charge with the settling of both steps,
-is about 3.5 codes (3.2% of f0) at tt and 4.3 codes (5.4%) at ff_hot.
+The search lands about 5.4, 3.6 and 5.6 codes above the replica's DC balance: the SC node's switch charge, junctions and
+wiring, and the unequal settling of the two held steps. ib4's two extra LSB units carry the mean of that
+excess (with the units equal the search's f0 read about +1.6 to +5%; Design failures, cdba third attempt).
+Being a fixed current, they move f0 most at the low codes (1.2% a code at ff_hot, 0.75% at ss_cold), which is
+the direction of the excess, but not by enough: ff_hot stands 3.9 points above ss_cold against the budget's
+2-point window (signoff/pending, systematic_f0).
 
-That rest, split further by tune_seq with ideal switches (an ngspice switch of 5 kOhm, no junction and no
-channel charge) in place of a group of transistor switches, one group a run (25 December; scripts/run_block.sh
-on a copy of the deck; balance codes read as above; the base run of the same day reads 26.1 at tt, where the
-two nearest trial codes of opposite sign are 24 and 28, and 8.27 at ff_hot):
-
-| switches made ideal | tt | ff_hot | what it shows |
-|---|---|---|---|
-| none (base) | 26.1 | 8.27 | |
-| the SC resistor's four (csc to chold and to vrf) | 23.8 | 7.2 | their junctions and channel charge: +2.3 codes (about +2.1% of f0) at tt, +1.1 (+1.3%) at ff_hot |
-| the first rank of track-and-holds | | 8.47 | -0.2 code |
-| the second rank | | 8.55 | -0.3 code |
-| the step's steering | | 8.21 | +0.06 code |
-| the SC resistor's four, with 16 HIGH and 18 LOW cycles a bit (twice the SAR's) | 23.9 | about 5.0 | settling: nothing at tt, 2.2 codes (about 2.7% of f0) at ff_hot |
-
-With ideal SC switches the cell still balances 1.3 codes above the replica's DC balance at tt (22.47) and 3.8
-codes (about 4.7% of f0) above it at ff_hot (3.41). Twice the cycles a bit show where most of ff_hot's part
-lies: after the SAR's 8 HIGH cycles each held step stands at about 80% of its 16-cycle value, and at tt the
-two are equal (79.0% and 79.0% at code 24), so their residues cancel as the matched retentions intend
-(architecture, settling), but at ff_hot the replica's step stands at 80.3% and the SC node's at 78.6% (code
-8), and the search keeps bits for 2.2 codes too long. What the replica's faster settling at ff_hot comes
-from, and the last 1.6 codes, are not yet run apart; more cycles cannot fix it within the 200 us row.
-`make crossings` (doc/crossings.md) adds that the gap between the tune cell's equal-step code and the
-filter's centring code follows the capacitor corner: about 0 codes at wcs, 1.5 at typ, 3 to 4 at bcs.
-ff_hot sits 3.5 points above ss_cold against the budget's 2-point window, so no shift of Ibase or of the L2
-unit centres all three corners (signoff/pending, systematic_f0).
+The first cut's split of the tune cell's terms (25 December; tune_seq.sp with groups of transistor switches
+made ideal, one group a run): the SC resistor's four switches, by their junctions and channel charge, +2.3
+codes (about +2.1% of f0) at tt and +1.1 (+1.3%) at ff_hot; the two ranks of track-and-holds and the step's
+steering under 0.3 code; with ideal SC switches and twice the SAR's cycles a bit, 2.2 codes (2.7%) fewer at
+ff_hot and none at tt: after 8 HIGH cycles the replica's held step stood at 80.3% of its 16-cycle value and
+the SC node's at 78.6% at ff_hot, against 79.0% and 79.0% at tt. tune_seq at tt with 1, 30 and 70 fF on csc
+balanced at about 26.2, 27.1 and 28.2 (0.03% of f0 a fF), so the SC switches sit at the array's csc port (4 fF
+of wire). These runs were not repeated with the copy cell.
 
 ## Main curves
 
 ![band-pass ring-down after calibration at tt](img/ringdown_tt.png)
 
 The band-pass output current after a 40 nA input step, 77 us after calibration ended (code 27), at tt, 0.9 V,
-27 C; schematic, caparray extracted. f0 = 20.11 kHz and Q = 1.856 from a damped sine fitted on a fitted final
-level. Made by `make plots` (scripts/plot_ringdown.py on the cal run at tt); the PNG is generated and
-committed with its generator.
+27 C; schematic, caparray extracted. f0 = 20.00 kHz and Q = 2.09 from a damped sine fitted on a fitted final
+level. Drawn by scripts/plot_ringdown.py from the tt cal run of the results table, as `make plots` does; the
+PNG is generated and committed with its generator.
 
 ![f0 against the code](img/f0_code.png)
 
 f0 and Q of the band-pass with the code forced and the calibration parked, by .ac at each corner; the code
-that centres 20 kHz is 25.35 (tt), 50.88 (ss_cold), 4.97 (ff_hot), Q 1.86 / 1.86 / 1.82, one code moving f0
-by 0.91 / 0.71 / 1.25%. Schematic (ip/caparray.spice, not the extracted array). Made by `make f0-code`
+that centres 20 kHz is 25.29 (tt), 44.00 (ss_cold), 8.98 (ff_hot), Q 2.11 / 2.08 / 2.14, one code moving f0
+by 0.93 / 0.75 / 1.21%; the searches pick 27, 43, 12. Schematic (ip/caparray.spice, not the extracted array). Made by `make f0-code`
 (bench/blocks/f0_code.sp, scripts/f0_code.py; ngspice option rshunt 1e12, without which the operating point
-at ss_cold fails; Design failures). ff_hot's centre sits one code above the range's floor of 4 (R9: open).
+at ss_cold fails; Design failures).
 
 ![the drawn capacitor array](img/caparray.png)
 
-The capacitor array as drawn by layout/caparray.py (`make layout`, `make layout-png`).
+The capacitor array as drawn by layout/caparray.py (`make layout`, `make layout-png`); the drawn CDBA is in
+its block section.
 
 # Blocks
 
@@ -164,75 +144,73 @@ unless a row says otherwise.
 
 The ZC-CC-CDBA, the filter's active cell. The technique follows "Ultra-Low Voltage Low Power Bulk Driven Z
 Copy-Current Controlled-Current Differencing Buffered Amplifier" (Abo Dabbous and Alsibai), Sect. II; the
-circuit is our own for SG13G2 at 0.85 to 1.0 V.
+circuit is our own for SG13G2 at 0.85 to 1.0 V. Since the third matching attempt (Design failures, cdba:
+resistance mismatch) z and zc take their current from the terminal voltages through bulk-driven pairs, so
+no diode-to-copy mirror ratio is left on the resistance's path.
 
 Two identical current followers, p and n, each present an input resistance Rp = Rn set by the bias current
-ib. z and zc both sink (I_p - I_n) from their nodes; zc is an independent copy with the same sign. w follows
-V(z) through a bulk-driven differential flipped-voltage-follower buffer that drives two terminals and 50 fF.
-Current is positive into p and n.
+ib. z and zc both sink G (V(p) - V(n)) = G Rp (I_p - I_n) from their nodes (G Rp, the copy gain, is 0.98 to
+1.01); zc is an independent copy with the same sign. w follows V(z) through a bulk-driven differential
+flipped-voltage-follower buffer that drives two terminals and 50 fF. Current is positive into p and n.
 
 | port | what |
 |---|---|
 | p, n | follower terminals; quiescent level V_X0 = vref |
-| z, zc | each sinks I_p - I_n from its node; both sit at V_X0 |
+| z, zc | each sinks G (V(p) - V(n)) from its node; both sit at V_X0 |
 | w | buffer output, V(z), at V_X0; drives two terminals + 50 fF |
-| ib | bias current input, sunk: the DAC sources 100 to 200 nA into a diode-connected NMOS (w = 1 um, l = 4 um) |
+| ib | bias current input, sunk: the DAC sources 100 to 220 nA into a diode-connected NMOS (w = 4 um, l = 100 um) |
 | en | high = on; low parks every branch |
 | vdd, vss | supply |
 
 ### How it works
 
 - Follower (cdba_fol), odd-symmetric (class AB). A bulk-driven PMOS differential pair senses the terminal
-  against vref (bulk of MA on the terminal, bulk of MB on vref, gates on vg, tail 2 ib). Its two drain
+  against vref (bulk of MA on the terminal, bulk of MB on vref, gates on vg, tail 2.1 ib). Its two drain
   currents Ia = I(1 - t) and Ib = I(1 + t), with t = tanh(alpha (Vx - vref)/2), drive a push-pull shunt on
-  the terminal: an NMOS sink of 3 Ib (gate-driven, a mirror of MB's diode) and a PMOS source of 3 Ia (the
-  bulk-driven half, through one NMOS and one PMOS mirror).
-- The terminal current 3 (Ib - Ia) = 6 I t is odd in (Vx - vref): even harmonics cancel to the matching of
-  the two halves. Every signal path is a current mirror (no voltage level shift), so the bias follows vdd
-  only through the devices' output conductance and headroom, but not negligibly: at ff and 70 C, from 1.0 to
-  0.85 V, Reff at 143 nA rises 6.8% and the DAC's Ibase falls 2.8% (make crossings, doc/crossings.md).
-- Rp = 1/(3 ib alpha), where alpha is the pair's bulk transconductance over current (about 7 /V in weak
-  inversion here). Rp follows 1/ib, and the PTAT ib cancels alpha's 1/T.
-- The quiescent terminal voltage V_X0 equals vref, the source voltage of a replica of the pair device with
-  bulk on source and gate on vg, so the pair's bulk-source junctions sit near zero bias (forward bias far
-  below 0.25 V). z, zc and w sit at the same level.
-- Copies (cdba_copy): z sinks 3 Ib_p + 3 Ia_n and sources 3 Ia_p + 3 Ib_n, that is it sinks
-  3 (Ib_p - Ia_p) - 3 (Ib_n - Ia_n) = I_p - I_n; the same four groups again for zc. Every mirror output is
-  cascoded (z output resistance at least 20 Rp for the 5% z-node loss), with cascode gates from self-cascode
-  stacks that put each output device at its diode's drain voltage, so systematic offset and copy-gain error
-  are near zero.
+  the terminal: an NMOS sink of 3 Ib (a mirror of MB's diode) and a PMOS source of 3 Ia (through one NMOS and
+  one PMOS mirror). The terminal current 3 (Ib - Ia) is odd in (Vx - vref): even harmonics cancel to the
+  matching of the two halves (C1). Rp = 1/(3 I alpha).
+- Copies (cdba_copy: cdba_cgate and two cdba_cpair). Each of z and zc has its own bulk-driven PMOS pair with
+  the bulks on p and n (three 4u/1u units a side), a tail of six 2.19u/20u units of the pt diode (6.6 ib), and
+  fold sinks of four nf units a side; the folded currents reach the output through NMOS cascodes, one side
+  through a 4u/4u PMOS mirror, the one ratio left on the path, which carries half the signal. The pairs' gate
+  vgc is an NMOS follower from n, so the pairs' tails ride with the terminals' level and their bulk-source
+  bias and alpha stay put when a follower's offset moves the terminals. G = 6.6 ib alpha_c/2, so
+  Reff = (Rp + 2 Rw)/(G Rp) follows the pt chain and ib alone.
 - Buffer (cdba_buf): a bulk-driven PMOS pair. The FVF side (MC, bulk = feedback) is held at constant current
   by an NMOS flipped-voltage-follower shunt on the tail node; the other side (MD, bulk = input) feeds a
-  high-impedance node b; an NMOS common-source output with a PMOS source, and a Miller capacitor from b to
-  the output.
-- Bias (cdba_bias): every branch is a fixed multiple of ib. Follower tail 2 ib (I = ib per side, the
-  follower bias of the THD row), shunts and each copy group 3 ib, buffer 9 ib, bias and cascode gates
-  5.25 ib: 39 ib nominal in all. vg, the follower pairs' gate bias, sits about nUt ln 4 (45 to 55 mV) above
-  vss; it lifts V_X0 by the same amount, so that the z cascodes keep their headroom at ff 70 C while the PMOS
-  side keeps its own at 0.85 V ss 0 C.
+  high-impedance node b; an NMOS common-source output at 6 ib with a PMOS source, and a 6.2u x 6.2u MIM
+  Miller capacitor from b to the output (5.5u left the CDBA2 buffer at 49.5 deg in bench/stab.sp at tt).
+  The 6 ib output stage keeps Rw small against the terminals' dc currents (the followers' offsets, up to
+  about 2 ib), which move Rw in a class-A stage.
+- Bias (cdba_bias): the ib pin's diode XMD0 and its copies XMD1 (into the pt diode) and XMB1 (into the pb
+  diode), all 4u/100u: 0.2 mV of threshold sigma, gm/Id about 12 /V; pt and nf units 40 and 32 um2 in
+  moderate inversion; pb is a copy of the ib diode at its own length, so the followers' bias is ib at every
+  corner and the copy gain G Rp holds over process and temperature (0.982 / 0.990 / 1.010 at ss_cold / tt /
+  ff_hot). vg, the follower pairs' gate bias, sits about nUt ln 4 above vss; it lifts V_X0 so that the
+  cascodes keep their headroom at ff 70 C while the PMOS side keeps its own at 0.85 V ss 0 C.
 - Parking: with en low the supply header opens (vddi floats), the ib pin's switch opens, the NMOS bias and
-  cascode gates go to vss and the PMOS ones to vddi. Every leakage path of the cell then ends at one off
-  PMOS (an off lv NMOS leaks about 3 nA per unit at ff 70 C).
-- Units: NMOS mirror unit w = 1.4 um l = 0.7 um, PMOS mirror unit w = 2.8 um l = 0.7 um (weak inversion at
-  143 nA; the gate area is kept small so that the mirror poles sit well above the follower loop's
-  crossover). Current-source units NMOS w = 1 um l = 4 um, PMOS w = 2 um l = 4 um (long for output
-  resistance and matching; no speed needed). Matched units are single instances. Junction areas:
-  ad = as = W x 0.34 um, pd = ps = 2 (W + 0.34 um), the kit's minimum diffusion. Wire loads are not in the
-  cell; they stand at the level above until it is drawn.
-- The kit's MOS model has no well diode: MA's well on the terminal (about 7 fF, estimated) adds to the
-  terminal capacitance but is not simulated.
+  cascode gates (ni, nb, nf, nc) go to vss and the PMOS ones (pt, pb, pc) to vddi. Every leakage path of the
+  cell then ends at one off PMOS.
+- Junction areas: ad = as = W x 0.34 um, pd = ps = 2 (W + 0.34 um), the kit's minimum diffusion. The
+  drawn cell's wiring (1.24 pF in all, 27 to 51 fF on p, n, z, zc and w) is in its extracted netlist
+  (layout/cdba.py; signoff/cdba.toml); the whole-circuit benches still simulate the schematic.
+- The kit's MOS model has no well diode: the bulk-driven devices' wells on p, n, z, w and vref (a few fF
+  each, estimated) add to those nodes but are not simulated.
 
 ### Sub-blocks
 
-cdba is these five instances joined; each loop can be broken between two ports, so a stability bench
-rebuilds the cell with one loop open.
+cdba is these instances joined; each loop can be broken between two ports, so a stability bench rebuilds
+the cell with one loop open; the tune cell's replica takes cdba_cgate and one cdba_cpair (it needs no zc).
 
 | sub-block | ports | what |
 |---|---|---|
-| cdba_fol | x xs da db pd vref vg pb nc pc vdd vss | x: terminal (shunt drains); xs: bulk of the sensing device MA (joined to x in cdba: the follower loop breaks between xs and x); da, db: the pair's NMOS diodes (gates for copies of Ia, Ib); pd: PMOS diode carrying Ia (gate for sourcing copies of Ia); vref: reference bulk; vg: the pair's gate bias; pb: PMOS bias gate (one ib); nc, pc: NMOS and PMOS cascode gates |
+| cdba_fol | x xs da db pd vref vg pb nc pc vdd vss | x: terminal (shunt drains); xs: bulk of the sensing device MA (joined to x in cdba: the follower loop breaks between xs and x); da, db: the pair's NMOS diodes; pd: PMOS diode carrying Ia; vref: reference bulk; vg: the pair's gate bias; pb: PMOS bias gate (one ib); nc, pc: NMOS and PMOS cascode gates |
 | cdba_buf | inp fbn out nb pb ng vdd vss | inp: input (z); fbn: feedback input (joined to out in cdba: the buffer loop breaks between out and fbn); out: w; nb, pb: NMOS and PMOS bias gates (one ib); ng: gate bias of the input pair |
-| cdba_bias | ib en nb pb vref nc pc nx vg vddi vdd vss | the cell's switched supply vddi (every other sub-block runs from it: their vdd port is vddi in cdba); the ib pin's switch and diode (nb: NMOS bias gate); pb: PMOS bias gate; vref; cascode gates nc, pc and nx (an NMOS mirror diode's voltage, also the buffer pair's gate bias); vg (the follower pairs' gate bias, about 50 mV) |
-| cdba_copy | z zc dbp dan pdp dbn nc pc vdd vss | the z and zc mirror outputs from the p follower's db and pd and the n follower's da and db |
+| cdba_bias | ib en nb pb vref nc pc nx vg pt nf vddi vdd vss | the cell's switched supply vddi (every other sub-block runs from it: their vdd port is vddi in cdba); the ib pin's switch and 4u/100u diode; pt: the copy tails' PMOS gate; nf: the fold sinks' NMOS gate; nb, pb: bias gates (one ib); vref; cascode gates nc, pc and nx; vg |
+| cdba_copy | z zc p n pt nf nc pc vdd vss | the pairs' gate follower and the z and zc pairs |
+| cdba_cgate | n vgc nf vdd vss | vgc, an NMOS follower from n on one nf unit |
+| cdba_cpair | out p n vg pt nf nc pc vdd vss | one bulk-driven copy pair, folded into out |
 
 ### Must reach
 
@@ -242,45 +220,54 @@ rebuilds the cell with one loop open.
 - Every lag at least 3 MHz; buffer and follower loops at least 50 degrees; z-node loss at most 5%.
 - At most 6 uW at tt, 0.9 V; works at 0.85 V ss 0 C and 1.0 V ff 70 C; en low parks every branch (under
   10 nA).
-- Reff matched between cells: the cell was sized against 0.5% (1 sigma) between replica and filter cell;
-  the architecture's f0 budget (Budgets) now asks about 0.8% per cell (1.15% between two cells).
+- Reff matched between cells: the architecture's f0 budget (Budgets) asks about 0.8% per cell (1.15%
+  between two cells).
 - Untrimmed z offset (stretch row): at most 5% of the follower bias at 3 sigma.
 
 ### Reached
 
-Schematic, no wire loads; no mismatch except in cdba_mc.
+Schematic, no wire loads, unless a row says extracted; no mismatch except in cdba_mc and offset.
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| Reff at ib = 143 nA | 399.6 kOhm | 407.4 kOhm | 405.7 kOhm | bench/blocks/cdba_vi.sp |
-| terminal HD2 at ib/4, ib/2 | 0.12, 0.24% | 0.08, 0.16% | 0.15, 0.30% | bench/blocks/cdba_vi.sp |
-| lags p to z, n to z, buffer | 5.0, 4.2, 3.6 MHz | 5.1, 3.7, 3.6 MHz | 4.8, 4.8, 3.4 MHz | bench/blocks/cdba_ac.sp |
-| follower loops, terminal open | 56 to 66 deg over the three corners | | | bench/blocks/cdba_ac.sp |
-| buffer loop into two terminals + 50 fF | at least 50 deg | at least 50 deg | 54 to 60 deg | bench/blocks/cdba_ac.sp |
-| z-node loss | at most 5% | at most 5% | 3.4% | bench/blocks/cdba_ac.sp |
-| power at ib = 143 nA | 5.99 uW (6.66 uA) | 5.09 uW | 7.43 uW | bench/blocks/cdba_vi.sp |
-| parked current | 0.1 nA | 0.004 nA | 3.8 nA | bench/blocks/cdba_vi.sp |
-| V_X0 | 0.36 V | 0.29 to 0.41 V over the corners | | bench/blocks/cdba_vi.sp, cdba_ac.sp (vx0_v) |
-| systematic z offset, p and n open, z held at the idle terminal level | +0.6 nA (0.4% of ib) | not run | not run | bench/offset.sp (signoff sim offset, tt) |
-| supply header drop at the cell's 6.6 uA | 3.2 mV | | | a tt run of the cell |
+| Reff at ib = 143 nA | 397.1 kOhm | 383.4 kOhm | 427.0 kOhm | bench/blocks/cdba_vi.sp |
+| Reff at 100 / 200 nA | 530.1 / 303.7 kOhm | 511.3 / 296.2 kOhm | 578.5 / 323.7 kOhm | bench/blocks/cdba_vi.sp |
+| Rp, Rw, copy gain G Rp | 383.6 k, 4.8 k, 0.990 | 368.5 k, 4.0 k, 0.982 | 413.2 k, 9.1 k, 1.010 | bench/blocks/cdba_vi.sp |
+| terminal HD2 at ib/4, ib/2 | 0.13, 0.26% | 0.09, 0.19% | 0.18, 0.36% | bench/blocks/cdba_vi.sp |
+| lags terminal, p to z, n to z, buffer | 5.2, 3.6, 2.8, 3.1 MHz | 4.7, 3.8, 2.7, 3.1 MHz | 5.3, 3.3, 2.7, 3.0 MHz | bench/blocks/cdba_ac.sp |
+| follower loops, terminal open | 63.4, 58.6 deg | 64.9, 60.8 deg | 62.9, 57.4 deg | bench/blocks/cdba_ac.sp |
+| buffer loop into two terminals + 50 fF | 60.2 deg | 60.9 deg | 61.2 deg | bench/blocks/cdba_ac.sp |
+| z-node loss | 0.85% | 0.78% | 1.08% | bench/blocks/cdba_ac.sp |
+| power at ib = 143 nA | 6.98 uW (7.75 uA) | 6.38 uW | 7.95 uW | bench/blocks/cdba_vi.sp |
+| parked current | 0.1 nA | 0.005 nA | 3.8 nA | bench/blocks/cdba_vi.sp |
+| V_X0 | 0.355 V | 0.414 V | 0.281 V | bench/blocks/cdba_vi.sp |
+| Reff between two cells, sigma of the ratio (30 pairs, seed 20261223) | 1.34% | 1.32% | 2.00% | bench/blocks/cdba_mc.sp |
+| untrimmed z offset, 3 sigma (30 samples) | 173% of ib | not run | not run | bench/offset.sp (signoff sim offset, tt) |
+| Reff at 110 / 190 nA in the replica's wiring, extracted (the SC resistor: 399 kOhm) | 496.4 / 318.1 kOhm | 477.7 / 308.8 kOhm | 539.4 / 339.0 kOhm | bench/cdba_reff.sp (signoff run signoff/cdba.toml) |
+| drawn area | 13165 um2 (121.6 x 108.3 um), DRC clean, LVS matched (136 MOSFETs, 3 MIMs) | | | signoff run signoff/cdba.toml |
 
-- Mismatch, bench/blocks/cdba_mc.sp at tt (30 pairs, fixed seed): sigma of Reff_A/Reff_B about 15%, and of
-  the untrimmed z offset about 70% of ib, against 0.5% and 5%/3: not met. The cause is the size of the
-  signal-path mirrors, weak-inversion units of about 1 um2 (current sigma about 7% per unit with the kit's
-  mismatch figures), which the 3 MHz lags at 6 uW hold small. By group (mismatch on in one group at a
-  time), as shares of the ratio: the followers' diodes and NMOS-to-PMOS legs 11.8%, the ib-to-tail bias chain
-  7.2%, the z copies 6.8%, tails 1.0%, buffer 0.7%, pair 0.6%. Sizing within those limits cannot close a
-  factor of 30; a mismatch-insensitive Reff needs another structure (degenerated mirrors, or a trim per
-  cell). The analysis is in "CDBA matching: analysis".
-- Sizes set by runs: the z and zc sinking cascodes at w = 6.2 um (at 9 um their sources stood 20 mV above the
-  diodes' drain level, the sinks ran 2.7% high and z sank +25 nA; swept from 4 to 9 um; the fixed cell's
-  offset from bench/offset.sp at tt); the follower tails at w = 2.02 um, 1% above the unit, which keeps Reff at 398 kOhm near 143 nA once
-  the sinks no longer run high; the supply header, which took the parked cell from 23 nA to 3.8 nA at
-  ff_hot (bench/blocks/cdba_vi.sp).
-- Not run as a committed bench: the start-up ramp of the cell alone, noise, settling after an ib step (a
-  +5% ib step settled to 1% in about 1.5 us in a plain run of the cell at tt; the review table, case 4).
+- The band-pass THD at a quarter of Ibias fell from -52.4 to -45.1 dB at tt with the copy cell (-42.6 dB at
+  ff_hot; the row's -40 dB is met) and at a half from -47.5 to -38.9 dB (the stretch row missed at tt and
+  ff_hot): the copy pairs' own tanh on the terminal voltages is the suspect; not split.
+- Misses: the n-to-z lag (2.7 MHz against 3) and the buffer lag at ss_cold and ff_hot (3.0 to 3.1 MHz) sit
+  under the 3 MHz line; the sum of f0/f_k, the figure the Q budget takes, is about 0.03 (estimate from these
+  lags), and the calibrated Q reads 2.07 to 2.11 against 1.86 before (the lags add phase in the loop). 6.98 uW
+  against 6 uW at tt: 50 ib in all (bias 8.4, followers 12.2, copies 18.7, buffer 11). The z offset is
+  smaller than the first cut's (about 70% sigma, 227% at 3 sigma) but far from 5%: the followers' offsets
+  (their 0.98 um2 NMOS units, now 3.9 um2) reach z through G.
+- Settling after an ib step: +12% of ib (143 to 160 nA) brings z's copy current to 1% in 24 us and to 0.1%
+  in 33 us at tt (a plain run of cdba_bias with two copy pairs): the 4u/100u devices put about 12 pF on the
+  pin node. The replica's trial steps in the calibration see it; tune_seq.sp with the trial codes stepped
+  from 8 or from 40 to 24 reads the same held difference (within 20 uV, 0.2 code) as with the code held.
+- Mismatch: 1.34 / 1.32 / 2.00% between two cells against 1.15%; the terms left are listed in Design
+  failures (cdba: resistance mismatch, second attempt).
 
-Status: first working version, schematic.
+![cdba layout](img/cdba.png)
+
+The drawn cell (layout/cdba.py, `make layout-png`): rows by sub-block, the matched groups of the
+resistance's path as interdigitated or common-centroid units, one n-well a bulk net.
+
+Status: drawn (layout/cdba.py), DRC and LVS clean; the whole circuit simulates its schematic.
 
 ## idac
 
@@ -288,8 +275,9 @@ The bias current DAC of the filter and the replica. A PTAT reference current sun
 current Ibase = I(iref) (1:1). Six binary bits, b5 (MSB) to b0, add code/64 of Ibase in units of Ibase/64
 (1.56 nA at 27 C):
 
-- ib4 = Ibase (1 + code/64): the replica CDBA's bias; en = 0 turns it off (replica parked).
-- ib1 to ib3 = Ibase (1 + (code + 1)/64): the three filter CDBAs' bias, one LSB unit more, always on.
+- ib4 = Ibase (1 + (code + 2)/64): the replica CDBA's bias, two LSB units more (the correction of the
+  calibration's measured systematic f0 error; Calibration); en = 0 turns it off (replica parked).
+- ib1 to ib3 = Ibase (1 + code/64): the three filter CDBAs' bias, always on.
 
 | port | what |
 |---|---|
@@ -335,9 +323,9 @@ Schematic.
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| ib1/ib4 against (65 + code)/(64 + code), codes 0, 27, 63 | within 0.005% | within 0.005% | within 0.005% | bench/blocks/idac_dc.sp |
-| ib1 / ib4 at code 27 | 154.6 / 152.9 nA | 137.1 / 135.6 nA | 182.3 / 180.3 nA | bench/blocks/idac_dc.sp |
-| 1% settling after a code step | 0.06 to 0.17 us over the three corners | | | bench/blocks/idac_dc.sp |
+| ib1/ib4 against (64 + code)/(66 + code), codes 0, 27, 63 | within 0.001% | within 0.001% | within 0.003% | bench/blocks/idac_dc.sp |
+| ib1 / ib4 at code 27 | 152.9 / 156.2 nA | 135.6 / 138.6 nA | 180.3 / 184.3 nA | bench/blocks/idac_dc.sp |
+| 1% settling of the output current after a code step, into the 4u/100u pin diode | 0.06 to 1.24 us over the three corners (63 to 0 the slowest) | | | bench/blocks/idac_dc.sp |
 | start-up to 1% after a 10 us supply ramp | 31 to 34 us over the three corners | | | bench/blocks/idac_dc.sp |
 | compliance, pin to 0.5 V | within 0.13% over the three corners | | | bench/blocks/idac_dc.sp |
 | DAC's own power | 1.10 uW | 0.93 uW | 1.44 uW | bench/blocks/idac_dc.sp |
@@ -357,8 +345,8 @@ The replica-referenced calibration cell (architecture: tune; design review O2, O
 current step dI it sets side by side the voltage step across a replica of the filter's resistance and
 across a switched-capacitor resistor Rsc = 1/(f_clk Csc) = 400 kOhm, and holds both for the comparator.
 
-- Replica: cdba's own sub-blocks (cdba_bias, two cdba_fol, cdba_copy, cdba_buf) joined as cdba joins them,
-  wired as the filter's CDBA1 (w on its own p), with one more follower on w as p2 loads w1: the step into
+- Replica: cdba's own sub-blocks (cdba_bias, two cdba_fol, cdba_cgate, one cdba_cpair for z, cdba_buf)
+  joined as cdba joins them, wired as the filter's CDBA1 (w on its own p), with one more follower on w as p2 loads w1: the step into
   its z reads (Rp + 2 Rw)/copy gain, the resistance that sets f0. Biased by the DAC's ib4. 3.5 pF on its
   z matches the SC node's retention a cycle (V4).
 - Step: into the replica's z and into the SC node, +ib/4 always (four of pb's PMOS units in series) and
@@ -394,6 +382,14 @@ across a switched-capacitor resistor Rsc = 1/(f_clk Csc) = 400 kOhm, and holds b
 | held steps equal inside codes 4..59 | equal-step code 30.67 / 56.29 / 8.92 on the bench's ideal law Ibase (1 + code/64); with the DAC's own currents (idac_dc: 107.9 + 1.673 code nA at tt, 95.8 + 1.483 code at ss_cold, 127.1 + 1.976 code at ff_hot) that is 23.9 / 50.7 / 1.6: ff_hot below 4 on this bench, which jumps the code from 32 (the whole calibration's own balance is in Calibration) | bench/blocks/tune_step.sp |
 | with the comparator, through the whole calibration's trial codes: balance where the whole circuit's is, less the array's wiring | about 27.1 / 51.6 / 8.0 (whole circuit, 30 fF on csc: 28.0 / 52.8 / 9.3); 26.2 and 28.2 at tt with 1 and 70 fF on csc | bench/blocks/tune_seq.sp |
 | retentions matched cycle by cycle within about 1% | within 0.06 / 0.14 / 0.51% at the crossing code | bench/blocks/tune_step.sp |
+
+The table's figures are the first cut's (with its CDBA as the replica). With the copy cell, at tt: the sinks
+carry 0.4995 ib and the sources 0.2536 ib at code 32, now that pb is a copy of the ib diode (tune_op.sp); the
+held steps read 16.75 / 13.80, 23.20 / 22.71 and 27.31 / 30.01 mV (replica / SC) at codes 0, 32 and 63 on the
+bench's ideal law (tune_step.sp, with ib4 then at the code's own current); the replica's held step reads a
+resistance of 399.7 kOhm at 150 nA, against 393 kOhm for the whole cell in the same wiring (a plain run of
+both); with the code held at 24, tune_seq.sp reads the held difference 1485 uV at the first trial and 555 uV
+settled (the settle phase of 22 cycles then; Design failures). Not rerun at ss_cold and ff_hot.
 
 Open: the sinks lag a code change by microseconds (about 6% of their current 9 us after a step from code
 32 to 0), alike on both nodes; the step devices draw about 8 ib while en = 1.
@@ -537,7 +533,7 @@ offset. Not covered: wire resistance (parasitics "c"), density and metal slits (
 
 The macro: instances only. The three CDBAs with C1 and C2 of caparray make the biquad (iin and z3 sum into
 n1, the port iin itself: design review O1; z1 on C1, w1 drives p1 and p2; z2 on C2, w2 drives n3); ihp = zc1,
-ibp = zc2, ilp = zc3. The DAC biases them (ib1..ib3, one LSB unit above ib4: L2) and the replica (ib4); the
+ibp = zc2, ilp = zc3. The DAC biases them (ib1..ib3, two LSB units below ib4) and the replica (ib4); the
 logic inputs pass through drv buffers; the top level is not drawn, so its wires are estimated loads in the
 file (z1, z2, csc, chold 30 fF each; terminal and bias nets 10 to 20 fF). The filter's CDBAs are always on;
 en wakes the replica, its step, the comparator, the phases and the DAC's ib4.

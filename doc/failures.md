@@ -348,6 +348,13 @@ state of the filter at ss_cold (design review R7; the f0-code sweep found no ope
 the pending list. Runs: signoff sim startup at the three corners, with each clock. Since then the committed
 bench runs through at ss_cold with its clock from 1 us (.ci/run of 25 December) and shows the same miss:
 w1 29.4 mV and z1 30.1 mV from the steady levels.
+With the copy cell and a true operating point for the steady run (rshunt, above), every net of the
+steady run sits at V_X0 (0.41 V); 140 us after the ramp iin, w2, z2 and w3 still sit 26 mV below it
+(net_error_max_mv 26.4). The same deck run on to 400 us reads iin at 0.387 V at 150 us, 0.4126 V at 250 us
+and 0.4126 V at 350 us, where every judged net agrees with the steady run within 0.1 mV: not a second
+operating state, a slow settling of the filter's signal nets at ss_cold that the bench's 140 us does not
+wait out. Not fixed: the bench and its 140 us stand; the row stays in the pending list. Run: the startup
+deck of signoff sim at ss_cold, extended to 400 us in a copy.
 
 ## dac-range: ff_hot's final code below the range's floor (open)
 Symptom: the replica's DC balance against 1/(f_clk Csc) at ff, bcs, 70 C (the ff_hot netlist) is code 3.41,
@@ -365,7 +372,7 @@ Cause: the replica CDBA's resistance mismatch (the open entry on the CDBA's matc
 covers it (a window of 5.35 against the DAC's 1.82). Fix: the CDBA's matching. Run: `make -j3 dac-range`,
 the seed runs.
 
-## cdba: resistance mismatch, second attempt: copies taken from the terminal voltages by bulk-driven pairs (candidate, not yet in the circuit)
+## cdba: resistance mismatch, second attempt: copies taken from the terminal voltages by bulk-driven pairs (built as a candidate; in the circuit since the third attempt)
 Symptom: the first cut's Reff ratio sigma between two cells reads 14.9 / 16.7 / 16.6% (tt / ss_cold /
 ff_hot; cdba_mc, 30 seeds). Cause: ratios of about 1 um2 weak-inversion mirror units on Reff's path
 (doc/cdba_matching.md). Tried (ip/alt/cdba.spice, same ports): z and zc each from its own bulk-driven PMOS
@@ -432,3 +439,52 @@ still rang by about 4 nA from the search's last trials when the step came, and t
 damped sine on one final level. Fix: the step back at 212 us, 77 us after done; the same sample's deck then
 reads 14.131 kHz, Q 2.78. Runs: signoff sim cal --samples 20; sample 2's deck with the step at 212 us.
 
+## cdba: resistance mismatch, third attempt: the copy cell wired into the whole circuit (f0 over the seeds: pending list)
+Done: ip/cdba.spice is the second attempt's cell; the tune cell's replica takes its pairs' gate follower and
+one copy pair (cdba_cgate, cdba_cpair: the replica needs no zc); bench/stab.sp and cdba_ac.sp follow the new
+ports; dac_range.sp and idac_dc.sp load the DAC's pins with the new 4u/100u diode. Block figures at the three
+corners: datasheet, cdba, Reached.
+Symptom: the first whole runs (ib1..ib3 one LSB unit above ib4, SETTLE 22) calibrated to codes 32 / 48 / 14
+(tt / ss_cold / ff_hot) with f0 21.08 / 20.46 / 21.06 kHz (+5.4 / +2.3 / +5.3%).
+Cause, by runs: the replica's DC balance (make dac-range at tt, code 23.6 against 22.5) and the filter's
+centring code (make f0-code at tt, 24.5 against 25.35) moved by about a code, so the cell's own resistances
+agree; the search's first decision did not. With the code held at 24, bench/blocks/tune_seq.sp reads the held
+difference at 1485 uV at the first trial (29.5 us after en), 681 uV at the second and 555 uV from the third
+on: the replica's 4u/100u chain puts about 12 pF on the ib node, which the DAC's 143 nA charges from the
+parked state. With that chain at 1u/25u the same bench reads 430 against 588 uV. At tt the MSB was kept
+while every later trial put the balance near code 26 (-902 uV at 33, about 135 uV a code), and the search
+ended at 32. The trial steps after the first are not slowed: tune_seq with the code stepped from 8 or from 40
+to 24 reads within 20 uV of the held code.
+Fix: (1) SETTLE_CYCLES from 22 to 52 (rtl/elbiq_sar.sv): the first decision comes 59.5 us after en, where
+the bench's figures (126 uV at 47.5 us, 14 uV at 65.5 us) put the settling error near 30 uV, a quarter of a
+code; cal time 159.5 us; the clock's fine edges to 170 us, the cal bench's step at 242 us (77 us after
+done, as before) and the thd tone at 170 us follow. (2) The L2 unit turned around: ib4 carries two LSB
+units more than ib1..ib3. With SETTLE 52 and three units (a run between), the cal runs read codes 25 / 43 /
+11 and f0 19.629 / 19.571 / 20.123 kHz (-1.9 / -2.1 / +0.6%): one unit moves f0 by about 1.1 / 0.9 / 1.3%
+at those codes, so two units centre tt. Rejected: the 1u/25u chain in the replica alone, which settles fast
+but puts 1.3% (1 sigma) of ratio mismatch on the replica against 0.33% (estimate from the kit's figures).
+Result (two units; signoff sim cal thd thd_half -j 8, 25 December): codes 27 / 43 / 12, f0 19.996 / 19.571 /
+20.358 kHz, Q 2.09 / 2.07 / 2.11, 22.7 / 21.6 / 25.6 uW; over the 20 mismatch samples at tt 17 of 20 inside
+19 to 21 kHz, 18.42 to 21.28 kHz (sigma 3.3%, against 6 of 20 and 13.98 to 27.96 kHz for the first cut).
+Still open: the f0_mismatch row (three samples outside; the spread is about three times the budget's
+estimate from the cell's 1.34%, and f0 rises with Q across the samples) and the systematic row at ss_cold
+and ff_hot (pending list).
+Runs: signoff sim cal at the three corners, each step; tune_seq.sp variants; make dac-range, make f0-code at tt.
+
+## stab: the CDBA2 buffer at 49.5 degrees with the copy cell (fixed)
+Symptom: with the copy cell, bench/stab.sp read buffer_pm_deg 49.45 for w2 (CDBA2's buffer into n of CDBA3)
+at tt; cdba_ac read 51.1. Cause: not split; the copy pairs' gates and bulks on the terminals that w drives
+and the 6 ib output stage move the buffer's poles (the bulk and gate capacitance is an estimate, not a run).
+Fix: the Miller MIM from 5.5 um to 6.2 um a side: 57.0 / 60.9 / 61.6 deg at tt / ss_cold / ff_hot (stab),
+60.2 deg in cdba_ac at tt; the buffer lag falls from 3.75 to 3.08 MHz at tt. Runs: signoff sim stab at the
+three corners; cdba_ac at tt.
+
+## cal, startup at ss_cold: operating points only through the transient fallback (fixed)
+Symptom: with the copy cell and the turned L2 unit, the cal run at ss_cold stopped its first transient with
+"Too many iterations without convergence" after the transient operating point, and the next attempt looped on
+"singular matrix: check node xdut.vrep"; the startup bench's steady run and the tune_step and comp_tran
+benches at ss_cold had no operating point either. Cause: vrep and vsc, held on 2 pF behind open switches, have
+no DC path. Fix: `.option rshunt=1e12` in the cal, thd, thd_half and startup decks and in tune_step.sp and
+comp_tran.sp (0.2 uV a microsecond of droop on a 2 pF hold): dynamic gmin stepping finds the operating point
+at ss_cold in the cal and startup decks, gmin or source stepping in the two block benches. Runs: signoff sim
+cal and startup at ss_cold; tune_step.sp and comp_tran.sp at ss_cold.
