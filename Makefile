@@ -38,12 +38,12 @@ layout: $(GDS) $(CDBA_GDS)
 clk-inc:
 	$(PY) scripts/clk_inc.py > bench/clk_1mhz.inc
 
-$(GDS): layout/caparray.py
+$(GDS): layout/caparray.py layout/draw.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd out=$@ -r layout/caparray.py
 	test -s $@
 
-$(CDBA_GDS): layout/cdba.py
+$(CDBA_GDS): layout/cdba.py layout/draw.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd out=$@ -r layout/cdba.py
 	test -s $@

@@ -6,10 +6,13 @@ ELBIQ startup: the bias starts from a supply ramp from zero
 * step = 0. The filter's CDBAs and the DAC's ib1..ib3 run from power-up; the replica, the comparator and the
 * phases wake at reset release, which the cal bench starts from (its first 32 cycles).
 * Judge: a second transient of the same circuit starts from its operating point with the supply already up
-* (the steady state). Started = 1 when, 140 us after the ramp, every terminal, z and buffer net of the
-* filter's three CDBAs, their internal bias nets (ib diode, PMOS bias line, vref, cascode gates, switched
-* supply) and the DAC's bias nets are within 10 mV of their steady levels: a dead branch moves its net by
-* far more. The supply currents of both runs are printed, not judged: the operating point leaves the
+* (the steady state). Started = 1 when, 280 us after the ramp (the mean over 290 to 300 us), every terminal,
+* z and buffer net of the filter's three CDBAs, their internal bias nets (the ib pin and diode, the copy
+* tails' gate pt, the fold sinks' gate nf, the pairs' gate vgc, PMOS bias line, vref, cascode gates,
+* switched supply) and the DAC's bias nets are within 10 mV of their steady levels: a dead branch moves its
+* net by far more. The wait is the filter's: the z nodes start at 0 V, so the band-pass rings after the
+* ramp with some 300 mV on its signal nets at ss_cold, at its uncalibrated f0 (about 17 kHz, an envelope
+* time constant near 37 us), and is within 2 mV of its steady levels only from about 250 us on. The supply currents of both runs are printed, not judged: the operating point leaves the
 * comparator's SR latch (parked, a digital state) at its metastable point, which draws about 2.6 uA of
 * crowbar current in the steady run and none after the ramp.
 * Not covered: ramps slower than 10 us; a start-up state that the operating point also finds (the operating
@@ -51,6 +54,8 @@ XDUT iin ihp ibp ilp iref clk b0 b1 b2 b3 b4 b5 az step en cmp vdd vss elbiq
 + v(xdut.xa2.pb) v(xdut.xa2.vref) v(xdut.xa2.nc) v(xdut.xa2.pc) v(xdut.xa2.nx) v(xdut.xa2.vg)
 + v(xdut.xa2.vddi) v(xdut.xa3.nb) v(xdut.xa3.pb) v(xdut.xa3.vref) v(xdut.xa3.nc) v(xdut.xa3.pc)
 + v(xdut.xa3.nx) v(xdut.xa3.vg) v(xdut.xa3.vddi)
++ v(xdut.xa1.xbi.ni) v(xdut.xa1.pt) v(xdut.xa1.nf) v(xdut.xa1.xcp.vgc) v(xdut.xa2.xbi.ni) v(xdut.xa2.pt)
++ v(xdut.xa2.nf) v(xdut.xa2.xcp.vgc) v(xdut.xa3.xbi.ni) v(xdut.xa3.pt) v(xdut.xa3.nf) v(xdut.xa3.xcp.vgc)
 
 * 1 TOhm from every node: the comparator's held inputs have no DC path with their switches open, which
 * left the steady run's operating point to the transient fallback
@@ -58,44 +63,56 @@ XDUT iin ihp ibp ilp iref clk b0 b1 b2 b3 b4 b5 az step en cmp vdd vss elbiq
 .control
 set num_threads=1
 * the ramp from zero
-tran 100n 150u 0 100n uic
-meas tran r_i avg i(bvdd) from=145u to=150u
-meas tran r0 avg v(xdut.w1) from=145u to=150u
-meas tran r1 avg v(xdut.z1) from=145u to=150u
-meas tran r2 avg v(iin) from=145u to=150u
-meas tran r3 avg v(xdut.w2) from=145u to=150u
-meas tran r4 avg v(xdut.z2) from=145u to=150u
-meas tran r5 avg v(xdut.n2) from=145u to=150u
-meas tran r6 avg v(xdut.p3) from=145u to=150u
-meas tran r7 avg v(xdut.w3) from=145u to=150u
-meas tran r8 avg v(xdut.ib1) from=145u to=150u
-meas tran r9 avg v(xdut.ib2) from=145u to=150u
-meas tran r10 avg v(xdut.ib3) from=145u to=150u
-meas tran r11 avg v(xdut.xdac.g) from=145u to=150u
-meas tran r12 avg v(xdut.xa1.nb) from=145u to=150u
-meas tran r13 avg v(xdut.xa1.pb) from=145u to=150u
-meas tran r14 avg v(xdut.xa1.vref) from=145u to=150u
-meas tran r15 avg v(xdut.xa1.nc) from=145u to=150u
-meas tran r16 avg v(xdut.xa1.pc) from=145u to=150u
-meas tran r17 avg v(xdut.xa1.nx) from=145u to=150u
-meas tran r18 avg v(xdut.xa1.vg) from=145u to=150u
-meas tran r19 avg v(xdut.xa1.vddi) from=145u to=150u
-meas tran r20 avg v(xdut.xa2.nb) from=145u to=150u
-meas tran r21 avg v(xdut.xa2.pb) from=145u to=150u
-meas tran r22 avg v(xdut.xa2.vref) from=145u to=150u
-meas tran r23 avg v(xdut.xa2.nc) from=145u to=150u
-meas tran r24 avg v(xdut.xa2.pc) from=145u to=150u
-meas tran r25 avg v(xdut.xa2.nx) from=145u to=150u
-meas tran r26 avg v(xdut.xa2.vg) from=145u to=150u
-meas tran r27 avg v(xdut.xa2.vddi) from=145u to=150u
-meas tran r28 avg v(xdut.xa3.nb) from=145u to=150u
-meas tran r29 avg v(xdut.xa3.pb) from=145u to=150u
-meas tran r30 avg v(xdut.xa3.vref) from=145u to=150u
-meas tran r31 avg v(xdut.xa3.nc) from=145u to=150u
-meas tran r32 avg v(xdut.xa3.pc) from=145u to=150u
-meas tran r33 avg v(xdut.xa3.nx) from=145u to=150u
-meas tran r34 avg v(xdut.xa3.vg) from=145u to=150u
-meas tran r35 avg v(xdut.xa3.vddi) from=145u to=150u
+tran 100n 300u 0 100n uic
+meas tran r_i avg i(bvdd) from=290u to=300u
+meas tran r0 avg v(xdut.w1) from=290u to=300u
+meas tran r1 avg v(xdut.z1) from=290u to=300u
+meas tran r2 avg v(iin) from=290u to=300u
+meas tran r3 avg v(xdut.w2) from=290u to=300u
+meas tran r4 avg v(xdut.z2) from=290u to=300u
+meas tran r5 avg v(xdut.n2) from=290u to=300u
+meas tran r6 avg v(xdut.p3) from=290u to=300u
+meas tran r7 avg v(xdut.w3) from=290u to=300u
+meas tran r8 avg v(xdut.ib1) from=290u to=300u
+meas tran r9 avg v(xdut.ib2) from=290u to=300u
+meas tran r10 avg v(xdut.ib3) from=290u to=300u
+meas tran r11 avg v(xdut.xdac.g) from=290u to=300u
+meas tran r12 avg v(xdut.xa1.nb) from=290u to=300u
+meas tran r13 avg v(xdut.xa1.pb) from=290u to=300u
+meas tran r14 avg v(xdut.xa1.vref) from=290u to=300u
+meas tran r15 avg v(xdut.xa1.nc) from=290u to=300u
+meas tran r16 avg v(xdut.xa1.pc) from=290u to=300u
+meas tran r17 avg v(xdut.xa1.nx) from=290u to=300u
+meas tran r18 avg v(xdut.xa1.vg) from=290u to=300u
+meas tran r19 avg v(xdut.xa1.vddi) from=290u to=300u
+meas tran r20 avg v(xdut.xa2.nb) from=290u to=300u
+meas tran r21 avg v(xdut.xa2.pb) from=290u to=300u
+meas tran r22 avg v(xdut.xa2.vref) from=290u to=300u
+meas tran r23 avg v(xdut.xa2.nc) from=290u to=300u
+meas tran r24 avg v(xdut.xa2.pc) from=290u to=300u
+meas tran r25 avg v(xdut.xa2.nx) from=290u to=300u
+meas tran r26 avg v(xdut.xa2.vg) from=290u to=300u
+meas tran r27 avg v(xdut.xa2.vddi) from=290u to=300u
+meas tran r28 avg v(xdut.xa3.nb) from=290u to=300u
+meas tran r29 avg v(xdut.xa3.pb) from=290u to=300u
+meas tran r30 avg v(xdut.xa3.vref) from=290u to=300u
+meas tran r31 avg v(xdut.xa3.nc) from=290u to=300u
+meas tran r32 avg v(xdut.xa3.pc) from=290u to=300u
+meas tran r33 avg v(xdut.xa3.nx) from=290u to=300u
+meas tran r34 avg v(xdut.xa3.vg) from=290u to=300u
+meas tran r35 avg v(xdut.xa3.vddi) from=290u to=300u
+meas tran r36 avg v(xdut.xa1.xbi.ni) from=290u to=300u
+meas tran r37 avg v(xdut.xa1.pt) from=290u to=300u
+meas tran r38 avg v(xdut.xa1.nf) from=290u to=300u
+meas tran r39 avg v(xdut.xa1.xcp.vgc) from=290u to=300u
+meas tran r40 avg v(xdut.xa2.xbi.ni) from=290u to=300u
+meas tran r41 avg v(xdut.xa2.pt) from=290u to=300u
+meas tran r42 avg v(xdut.xa2.nf) from=290u to=300u
+meas tran r43 avg v(xdut.xa2.xcp.vgc) from=290u to=300u
+meas tran r44 avg v(xdut.xa3.xbi.ni) from=290u to=300u
+meas tran r45 avg v(xdut.xa3.pt) from=290u to=300u
+meas tran r46 avg v(xdut.xa3.nf) from=290u to=300u
+meas tran r47 avg v(xdut.xa3.xcp.vgc) from=290u to=300u
 * the steady state: supply up from the start, from the operating point
 alterparam toff=1
 reset
@@ -137,7 +154,19 @@ meas tran s32 avg v(xdut.xa3.pc) from=55u to=60u
 meas tran s33 avg v(xdut.xa3.nx) from=55u to=60u
 meas tran s34 avg v(xdut.xa3.vg) from=55u to=60u
 meas tran s35 avg v(xdut.xa3.vddi) from=55u to=60u
-let dv = vector(36)
+meas tran s36 avg v(xdut.xa1.xbi.ni) from=55u to=60u
+meas tran s37 avg v(xdut.xa1.pt) from=55u to=60u
+meas tran s38 avg v(xdut.xa1.nf) from=55u to=60u
+meas tran s39 avg v(xdut.xa1.xcp.vgc) from=55u to=60u
+meas tran s40 avg v(xdut.xa2.xbi.ni) from=55u to=60u
+meas tran s41 avg v(xdut.xa2.pt) from=55u to=60u
+meas tran s42 avg v(xdut.xa2.nf) from=55u to=60u
+meas tran s43 avg v(xdut.xa2.xcp.vgc) from=55u to=60u
+meas tran s44 avg v(xdut.xa3.xbi.ni) from=55u to=60u
+meas tran s45 avg v(xdut.xa3.pt) from=55u to=60u
+meas tran s46 avg v(xdut.xa3.nf) from=55u to=60u
+meas tran s47 avg v(xdut.xa3.xcp.vgc) from=55u to=60u
+let dv = vector(48)
 let dv[0] = abs(tran1.r0 - s0)
 let dv[1] = abs(tran1.r1 - s1)
 let dv[2] = abs(tran1.r2 - s2)
@@ -174,6 +203,18 @@ let dv[32] = abs(tran1.r32 - s32)
 let dv[33] = abs(tran1.r33 - s33)
 let dv[34] = abs(tran1.r34 - s34)
 let dv[35] = abs(tran1.r35 - s35)
+let dv[36] = abs(tran1.r36 - s36)
+let dv[37] = abs(tran1.r37 - s37)
+let dv[38] = abs(tran1.r38 - s38)
+let dv[39] = abs(tran1.r39 - s39)
+let dv[40] = abs(tran1.r40 - s40)
+let dv[41] = abs(tran1.r41 - s41)
+let dv[42] = abs(tran1.r42 - s42)
+let dv[43] = abs(tran1.r43 - s43)
+let dv[44] = abs(tran1.r44 - s44)
+let dv[45] = abs(tran1.r45 - s45)
+let dv[46] = abs(tran1.r46 - s46)
+let dv[47] = abs(tran1.r47 - s47)
 let dv_max_mv = vecmax(dv) * 1000
 let supply_ramp_ua = abs(tran1.r_i) * 1e6
 let supply_steady_ua = abs(s_i) * 1e6

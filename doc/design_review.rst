@@ -30,8 +30,9 @@ coverage or work beyond the specification.
      - Odd-symmetric class-AB follower: a bulk-driven PMOS pair senses the terminal and drives a push-pull shunt
        (gate-driven NMOS half, bulk-driven PMOS half).
      - Terminal HD2 met at block level: 0.13% at ib/4 and 0.26% at ib/2 at tt, 0.09 to 0.36% over the corners,
-       against 0.5% (bench/blocks/cdba_vi.sp, scripts/run_block.sh at tt, ss_cold, ff_hot; the copy cell). The THD row is open:
-       unmet where its calibration stops (pending list, thd), and R6 moves its tone.
+       against 0.5% (bench/blocks/cdba_vi.sp, scripts/run_block.sh at tt, ss_cold, ff_hot; the copy cell). The THD row is
+       met at the three corners with the tone from the follower's own bias (R6): -43.77 / -46.62 / -40.83 dB;
+       the stretch row at a half is not (-37.59 / -40.70 / -34.70 dB; pending list, thd_half_stretch).
    * - O1
      - The port named high-pass was a notch (z3 on node z1).
      - major
@@ -173,9 +174,11 @@ coverage or work beyond the specification.
        the THD decks' quarter is 0.204 of the follower bias.
      - major
      - The bias per side equal to ib, or the tone scaled from the circuit's own follower current.
-     - Open: with the copy cell the follower carries 1.05 ib a side at every corner (pb a copy of the ib
-       diode), but the decks still take the tone from the ideal law, about 0.221 of the follower bias at code 27
-       at tt (arithmetic from the block figures; pending list, thd_tone).
+     - Fixed: the thd and thd_half decks read the follower bias at the held code, the drain current of one of
+       the two tail units of the input terminal's follower (half the tail), at 168.3 us, and set the tone's
+       peak to a quarter (a half) of it: 164.3 / 167.7 / 165.4 nA at tt / ss_cold / ff_hot, against the ideal
+       law's 142.2 / 152.1 / 135.8 nA. THD at a quarter -43.77 / -46.62 / -40.83 dB, at a half -37.59 /
+       -40.70 / -34.70 dB (signoff sim thd, thd_half, 25 December).
    * - R7
      - Small saturation margins (XMQS in triode, others 20 to 36 mV at tt); at ss_cold, code 58, the operating
        point fails and falls to a state far from equilibrium.
@@ -187,23 +190,28 @@ coverage or work beyond the specification.
        are on the pending list. Saturation margins at the crossings are not printed by any block bench.
        Since then the held nodes carry 1 TOhm to ground in the calibration, startup, tune_step and comp_tran
        decks (rshunt): their operating points at ss_cold are found by gmin or source stepping. The startup
-       bench's miss at ss_cold is a slow settling, not a second state: run on to 400 us, every judged net
-       agrees with the steady run within 0.1 mV from 250 us on (Design failures, startup at ss_cold).
+       bench's miss at ss_cold was the band-pass ringing out after the ramp, not a second state; the bench
+       now judges 280 us after the ramp, with the copy cell's bias nets added, and meets the row at the
+       three corners (Design failures, startup at ss_cold).
    * - R8
      - The whole-circuit run costs 20 minutes: 6.45 s of one core a cycle at tt, 93% in device evaluation.
      - major
      - The CI-time line of the budgets.
      - Open: ci_time unmet (pending list). Truncation-error factor 14 after 2 us and two corners an edge after
        done: a cal run 12 to 14 minutes of one core against 23, the same figures (doc/profile.md); .ci/run
-       took 57 minutes.
+       took 57 minutes on the first cut, and 105 minutes with the copy cell and the 52-cycle settle phase
+       (25 December). A charge tolerance of 1e-13 from 2 us on shortened the cal runs but made the comparator
+       decide against its held residue, and was not taken (Design failures, ci time: chgtol 1e-13 from 2 us
+       on decides wrong).
    * - R9
      - The DAC range at ff_hot: 20 kHz centred at code 5.0, one code inside 4 to 59, before mismatch.
      - major
      - The DAC-range make target (MOS corner x cap corner x 0 and 70 C, with mismatch) keeps every final code
        inside 4 to 59.
-     - Open: `make dac-range` (doc/dac_range.md): the replica's DC balance leaves 4 to 59 at ff, bcs, 70 C
-       (final code 3; the whole calibration, 5 to 6 codes higher, ends at 8) and for 16 of 60 mismatch
-       seeds (the CDBA's mismatch, R5).
+     - Open: `make dac-range` (doc/dac_range.md), on the copy cell (25 December): every corner combination
+       inside 4 to 59, the lowest ff, bcs, 70 C at final code 6 (the whole calibration ends at 12); 3 of 60
+       mismatch seeds, all at ff_hot, balance at final code 3 (sigma 1.5 to 1.8 codes, against 15 to 20 on
+       the first cut). An Ibase about 7% lower centres the range; it waits for the systematic f0 error (R2).
    * - V1
      - Moving az into phi2 removes almost none of R1's bias: vsc jumps about 2.55 mV in phi1 and the
        preamplifier still carries 0.31 of it at the strobe (+2.7% in f0 at every corner).

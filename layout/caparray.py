@@ -1,19 +1,13 @@
+import os
 import sys
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import box, new_cell, um  # noqa: E402
+
 out = globals().get("out") or sys.argv[-1]
 
-ly = pya.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("caparray")
-
-
-def um(v):
-    return int(round(v * 1000))
-
-
-def box(x1, y1, x2, y2):
-    return pya.Box(um(x1), um(y1), um(x2), um(y2))
+ly, top = new_cell("caparray")
 
 
 def layer(n, d):

@@ -1,17 +1,18 @@
 tune_step: do the replica's and the SC node's held steps cross inside the code range, settled after L and H cycles?
 * Three tune cells, phases from nonovl (1 MHz clock), each biased from a DAC-like source
 * Ibase (1 + code/64), Ibase = 100 nA T/300.15, through 100 MOhm || 0.5 pF and 20 fF of wire. The protocol:
-* en at the first rising edge (1 us), SETTLE 22 cycles at code 32, LOW 9 cycles (the trial code 0, 32 or 63
-* applied at its first edge, 23 us), HIGH 8 cycles (step = 1 from 32 us), DECIDE (step = 0 from 40 us).
-* Held levels are read in phi2 (clk high, 0.45 us after each rising edge): the low level at 32.45 us
-* (sampled at the edge that starts HIGH), the high level at 40.45 us (the level the strobe of DECIDE sees).
+* en at the first rising edge (1 us), SETTLE 52 cycles at code 32 (rtl/elbiq_sar.sv), LOW 9 cycles (the trial
+* code 0, 32 or 63 applied at its first edge, 53 us), HIGH 8 cycles (step = 1 from 62 us), DECIDE (step = 0
+* from 70 us). Held levels are read in phi2 (clk high, 0.45 us after each rising edge): the low level at
+* 62.45 us (sampled at the edge that starts HIGH), the high level at 70.45 us (the level the strobe of DECIDE
+* sees).
 * Csc and the hold unit are 2.5 pF cap_cmim units with 30 fF of wire, as in the macro; vrep and vsc each
 * carry 2.05 pF to a 0.45 V level (the comparator's storage capacitors with the preamp in unity feedback).
 * Figures: rep_step_mv_cN, sc_step_mv_cN at codes 0, 32, 63; eq_code (where the held steps are equal, by
 * interpolation of ln(rep/sc) against ln(1 + code/64)); rep_kN, sc_kN (held steps after N high cycles, each
 * cell, with each as a fraction of its own step after 8 cycles); zr_v, chold_v, vrf_v (levels at code 32, step
 * low); per cell at 31.9 us (step low) each step sink's current over the ib pin's, their difference in %, and
-* the replica sink's change since 22.9 us (the trial code's settling). Not covered: mismatch (tune_pair.sp),
+* the replica sink's change since 52.9 us (the trial code's settling). Not covered: mismatch (tune_pair.sp),
 * the comparator's own loading while it compares.
 .param vdd=0.9
 .temp 27
@@ -27,14 +28,14 @@ VCLK clks vss PULSE(0 {vdd} 0.995u 10n 10n 490n 1u)
 RCLK clks clk 1k
 VEN ens vss PWL(0 0 1.012u 0 1.014u {vdd})
 REN ens en 1k
-VST sts vss PWL(0 0 32.012u 0 32.014u {vdd} 40.012u {vdd} 40.014u 0)
+VST sts vss PWL(0 0 62.012u 0 62.014u {vdd} 70.012u {vdd} 70.014u 0)
 RST sts step 1k
 XPH clk en phi1 phi2 latch vdd vss nonovl
 CLAT latch vss 20f
 * codes: 32 until the LOW's first edge, then the trial code
-VC0 c0 0 PWL(0 32 23.012u 32 23.014u 0)
+VC0 c0 0 PWL(0 32 53.012u 32 53.014u 0)
 VC1 c1 0 32
-VC2 c2 0 PWL(0 32 23.012u 32 23.014u 63)
+VC2 c2 0 PWL(0 32 53.012u 32 53.014u 63)
 BI0 vdd ib0 I = 100n*(temper+273.15)/300.15*(1 + v(c0)/64)
 BI1 vdd ib1 I = 100n*(temper+273.15)/300.15*(1 + v(c1)/64)
 BI2 vdd ib2 I = 100n*(temper+273.15)/300.15*(1 + v(c2)/64)
@@ -75,23 +76,23 @@ save v(vrep0) v(vsc0) v(vrep1) v(vsc1) v(vrep2) v(vsc2) v(xt1.zr) v(chold1) v(xt
 save @n.xt0.xmsna1.nsg13_lv_nmos[ids] @n.xt0.xmsnb1.nsg13_lv_nmos[ids] @n.xt0.xrbi.xmb0.nsg13_lv_nmos[ids]
 save @n.xt1.xmsna1.nsg13_lv_nmos[ids] @n.xt1.xmsnb1.nsg13_lv_nmos[ids] @n.xt1.xrbi.xmb0.nsg13_lv_nmos[ids]
 save @n.xt2.xmsna1.nsg13_lv_nmos[ids] @n.xt2.xmsnb1.nsg13_lv_nmos[ids] @n.xt2.xrbi.xmb0.nsg13_lv_nmos[ids]
-tran 5n 40.6u 0 10n
+tran 5n 70.6u 0 10n
 wrdata tune_held.txt v(vsc1) v(vrep1)
-meas tran r0l find v(vrep0) at=32.45u
-meas tran s0l find v(vsc0) at=32.45u
-meas tran r0h find v(vrep0) at=40.45u
-meas tran s0h find v(vsc0) at=40.45u
-meas tran r1l find v(vrep1) at=32.45u
-meas tran s1l find v(vsc1) at=32.45u
-meas tran r1h find v(vrep1) at=40.45u
-meas tran s1h find v(vsc1) at=40.45u
-meas tran r2l find v(vrep2) at=32.45u
-meas tran s2l find v(vsc2) at=32.45u
-meas tran r2h find v(vrep2) at=40.45u
-meas tran s2h find v(vsc2) at=40.45u
-meas tran zr_v find v(xt1.zr) at=31.9u
-meas tran chold_v find v(chold1) at=31.9u
-meas tran vrf_v find v(xt1.vrf) at=31.9u
+meas tran r0l find v(vrep0) at=62.45u
+meas tran s0l find v(vsc0) at=62.45u
+meas tran r0h find v(vrep0) at=70.45u
+meas tran s0h find v(vsc0) at=70.45u
+meas tran r1l find v(vrep1) at=62.45u
+meas tran s1l find v(vsc1) at=62.45u
+meas tran r1h find v(vrep1) at=70.45u
+meas tran s1h find v(vsc1) at=70.45u
+meas tran r2l find v(vrep2) at=62.45u
+meas tran s2l find v(vsc2) at=62.45u
+meas tran r2h find v(vrep2) at=70.45u
+meas tran s2h find v(vsc2) at=70.45u
+meas tran zr_v find v(xt1.zr) at=61.9u
+meas tran chold_v find v(chold1) at=61.9u
+meas tran vrf_v find v(xt1.vrf) at=61.9u
 let rep_step_mv_c0 = (r0h - r0l)*1e3
 let sc_step_mv_c0 = (s0h - s0l)*1e3
 let rep_step_mv_c32 = (r1h - r1l)*1e3
@@ -101,33 +102,33 @@ let sc_step_mv_c63 = (s2h - s2l)*1e3
 print rep_step_mv_c0 sc_step_mv_c0 rep_step_mv_c32 sc_step_mv_c32 rep_step_mv_c63 sc_step_mv_c63
 print zr_v chold_v vrf_v
 * sink currents against the ib pin, step low (sinks on their nodes), just before each sample
-meas tran sa find @n.xt0.xmsna1.nsg13_lv_nmos[ids] at=31.9u
-meas tran sb find @n.xt0.xmsnb1.nsg13_lv_nmos[ids] at=31.9u
-meas tran ip find @n.xt0.xrbi.xmb0.nsg13_lv_nmos[ids] at=31.9u
-meas tran sa0 find @n.xt0.xmsna1.nsg13_lv_nmos[ids] at=22.9u
+meas tran sa find @n.xt0.xmsna1.nsg13_lv_nmos[ids] at=61.9u
+meas tran sb find @n.xt0.xmsnb1.nsg13_lv_nmos[ids] at=61.9u
+meas tran ip find @n.xt0.xrbi.xmb0.nsg13_lv_nmos[ids] at=61.9u
+meas tran sa0 find @n.xt0.xmsna1.nsg13_lv_nmos[ids] at=52.9u
 let ra = sa/ip
 let rb = sb/ip
 let dab = (sa/sb - 1)*100
 let dset = (sa/sa0 - 1)*100
-echo "cell 0 sink_rep_over_ib = $&ra sink_sc_over_ib = $&rb sinks_diff_pct = $&dab sink_change_pct_since_22.9us = $&dset"
-meas tran sa find @n.xt1.xmsna1.nsg13_lv_nmos[ids] at=31.9u
-meas tran sb find @n.xt1.xmsnb1.nsg13_lv_nmos[ids] at=31.9u
-meas tran ip find @n.xt1.xrbi.xmb0.nsg13_lv_nmos[ids] at=31.9u
-meas tran sa0 find @n.xt1.xmsna1.nsg13_lv_nmos[ids] at=22.9u
+echo "cell 0 sink_rep_over_ib = $&ra sink_sc_over_ib = $&rb sinks_diff_pct = $&dab sink_change_pct_since_52.9us = $&dset"
+meas tran sa find @n.xt1.xmsna1.nsg13_lv_nmos[ids] at=61.9u
+meas tran sb find @n.xt1.xmsnb1.nsg13_lv_nmos[ids] at=61.9u
+meas tran ip find @n.xt1.xrbi.xmb0.nsg13_lv_nmos[ids] at=61.9u
+meas tran sa0 find @n.xt1.xmsna1.nsg13_lv_nmos[ids] at=52.9u
 let ra = sa/ip
 let rb = sb/ip
 let dab = (sa/sb - 1)*100
 let dset = (sa/sa0 - 1)*100
-echo "cell 1 sink_rep_over_ib = $&ra sink_sc_over_ib = $&rb sinks_diff_pct = $&dab sink_change_pct_since_22.9us = $&dset"
-meas tran sa find @n.xt2.xmsna1.nsg13_lv_nmos[ids] at=31.9u
-meas tran sb find @n.xt2.xmsnb1.nsg13_lv_nmos[ids] at=31.9u
-meas tran ip find @n.xt2.xrbi.xmb0.nsg13_lv_nmos[ids] at=31.9u
-meas tran sa0 find @n.xt2.xmsna1.nsg13_lv_nmos[ids] at=22.9u
+echo "cell 1 sink_rep_over_ib = $&ra sink_sc_over_ib = $&rb sinks_diff_pct = $&dab sink_change_pct_since_52.9us = $&dset"
+meas tran sa find @n.xt2.xmsna1.nsg13_lv_nmos[ids] at=61.9u
+meas tran sb find @n.xt2.xmsnb1.nsg13_lv_nmos[ids] at=61.9u
+meas tran ip find @n.xt2.xrbi.xmb0.nsg13_lv_nmos[ids] at=61.9u
+meas tran sa0 find @n.xt2.xmsna1.nsg13_lv_nmos[ids] at=52.9u
 let ra = sa/ip
 let rb = sb/ip
 let dab = (sa/sb - 1)*100
 let dset = (sa/sa0 - 1)*100
-echo "cell 2 sink_rep_over_ib = $&ra sink_sc_over_ib = $&rb sinks_diff_pct = $&dab sink_change_pct_since_22.9us = $&dset"
+echo "cell 2 sink_rep_over_ib = $&ra sink_sc_over_ib = $&rb sinks_diff_pct = $&dab sink_change_pct_since_52.9us = $&dset"
 let d0 = rep_step_mv_c0 - sc_step_mv_c0
 let d1 = rep_step_mv_c32 - sc_step_mv_c32
 let d2 = rep_step_mv_c63 - sc_step_mv_c63
@@ -152,7 +153,7 @@ end
 print eq_code
 let k = 1
 while k le 8
-  let tk = 32.45e-6 + k*1e-6
+  let tk = 62.45e-6 + k*1e-6
   meas tran rk find v(vrep0) at=$&tk
   meas tran sk find v(vsc0) at=$&tk
   let rep_k = (rk - r0l)*1e3
@@ -165,7 +166,7 @@ while k le 8
 end
 let k = 1
 while k le 8
-  let tk = 32.45e-6 + k*1e-6
+  let tk = 62.45e-6 + k*1e-6
   meas tran rk find v(vrep1) at=$&tk
   meas tran sk find v(vsc1) at=$&tk
   let rep_k = (rk - r1l)*1e3
@@ -178,7 +179,7 @@ while k le 8
 end
 let k = 1
 while k le 8
-  let tk = 32.45e-6 + k*1e-6
+  let tk = 62.45e-6 + k*1e-6
   meas tran rk find v(vrep2) at=$&tk
   meas tran sk find v(vsc2) at=$&tk
   let rep_k = (rk - r2l)*1e3

@@ -39,12 +39,12 @@ mismatch is signoff's own, printed by .ci/run.
 | Q | 1.7 to 2.3 | 2.088 | 2.069 | 2.111 | the same run | schematic, caparray extracted |
 | calibration time | at most 200 us | 159.5 us | 159.5 us | 159.5 us | the same run | schematic, caparray extracted |
 | power after calibration, clock running | at most 30 uW at tt | 22.68 uW | 21.56 uW | 25.64 uW | the same run | schematic, caparray extracted |
-| band-pass THD at a quarter of Ibias(code) | at most -40 dB | -45.05 dB | -47.46 dB | -42.56 dB | the same run | schematic, caparray extracted |
-| band-pass THD at a half of Ibias(code) (stretch) | at most -40 dB | -38.89 dB | -41.52 dB | -36.46 dB | the same run | schematic, caparray extracted |
+| band-pass THD, tone peak a quarter of the follower bias | at most -40 dB | -43.77 dB | -46.62 dB | -40.83 dB | signoff sim thd --corner C, 25 December | schematic, caparray extracted |
+| band-pass THD, tone peak a half of the follower bias (stretch) | at most -40 dB | -37.59 dB | -40.70 dB | -34.70 dB | signoff sim thd_half --corner C, 25 December | schematic, caparray extracted |
 | buffer phase margin | at least 50 deg | 57.0 | 60.9 | 61.6 | signoff sim stab --corner C | schematic |
 | other loops' phase margin (followers, preamp storing, replica z-w-p-z) | at least 50 deg | 57.9 | 50.9 | 56.3 | signoff sim stab --corner C | schematic |
 | f0 over the 20 mismatch samples | each 19 to 21 kHz | 17 of 20 inside, 18.42 to 21.28 kHz (sigma 3.3%) | | | the same run | schematic, caparray extracted |
-| start-up: every bias net within 10 mV of steady after a 10 us ramp | started | 1 | 0 (iin, w2, z2, w3 26 mV off; settled by 250 us) | 1 | signoff sim startup --corner C | schematic, caparray extracted |
+| start-up: every bias and signal net of the filter within 10 mV of steady 280 us after a 10 us ramp | started | 1 (0.05 mV) | 1 (0.41 mV) | 1 (0.01 mV) | signoff sim startup --corner C, 25 December | schematic, caparray extracted |
 | systematic f0 error (architecture's budget) | +-1% | -0.02% | -2.1% | +1.8% | the cal runs against 20 kHz | schematic, caparray extracted |
 | capacitor array: DRC, LVS, C1/C2, C1/Csc | clean; 3.96..4.04; 15.84..16.16 | clean, 48 devices match; 3.9885..3.9906; 15.90..15.92 (all corners) | | | signoff run signoff/caparray.toml | extracted |
 | CDBA: DRC, LVS; Reff at 110 / 190 nA straddles the SC resistor's 399 kOhm | clean; above / below 399.4 kOhm | clean, 136 MOSFETs and 3 MIMs match, 13165 um2; 496.4 / 318.1 kOhm | 477.7 / 308.8 kOhm | 539.4 / 339.0 kOhm | signoff run signoff/cdba.toml | extracted (the whole-circuit benches still simulate the CDBA's schematic) |
@@ -84,8 +84,8 @@ On a fresh machine each of these does all of its set-up (Debian packages by name
   cal_time_us, code, f0_khz, q, power_uw.
 - `make check`: the tests (the project's measurements against known answers, the SAR against an ideal
   comparator in Icarus), then `signoff run` on every configuration in signoff/, then the pending list. CI
-  (`.ci/run`) runs this; it prints its own time (3322 s on 8 cores on 25 December, before the copy cell and the longer settle
-  phase, which make each whole-circuit run about a quarter longer).
+  (`.ci/run`) runs this; it prints its own time: 6318 s on 8 cores on 25 December with the copy cell and the
+  52-cycle settle phase (3322 s before them), past the 75 minutes CI aims at (pending list, ci_time).
 - `make bench B=stab CORNER=ss_cold`: one bench at one corner while designing.
 - `make plots`: the datasheet's ring-down plot from a cal run at tt (needs Matplotlib, which set-up installs).
 - `make decisions`: the cal run at each corner and every decision's held residue against cmp (doc/img/decisions.png).

@@ -2,9 +2,11 @@
 
 The architecture's budget line "DAC range" asks for a final code within 4..59 at every corner, for MOS corner
 x cap corner x 0 and 70 C, and for 3 sigma of mismatch (design review L1; R9 found ff_hot one code inside
-the floor). `make dac-range` is the recorded check. Result: the range is missed. At the nominal corners one
-combination of 21 leaves it (ff, bcs, 70 C, which is ff_hot: final code 3), and mismatch spreads the balance
-code by 15 to 20 codes (1 sigma), so 16 of the 60 seeds leave it.
+the floor). `make dac-range` is the recorded check. Result, on the copy cell (ip/cdba.spice since its third
+matching attempt, ib4 two LSB units above ib1..ib3): all 21 corner combinations are inside, the lowest ff,
+bcs, 70 C (which is ff_hot) at final code 6; mismatch spreads the balance code by 1.5 to 1.8 codes (1
+sigma), and 3 of the 60 seeds, all at ff_hot, fall to final code 3, one below the range. The first cut
+missed at one corner (final code 3) and with 16 of 60 seeds (15 to 20 codes of sigma).
 
 ## What was run
 
@@ -35,13 +37,14 @@ code by 15 to 20 codes (1 sigma), so 16 of the 60 seeds leave it.
   to 20, at tt, ss_cold and ff_hot (60 runs). Every MOSFET of the DAC, the replica, the step pairs and the
   loads draws its own mismatch. The MIM capacitors stay at their corner without mismatch: the kit gives
   1%/sqrt(area in um2), which is 0.025% for the Csc unit.
-- `make -j3 dac-range`: 81 ngspice runs, three at a time, 16 minutes in all. Each run took 10 to 71 s of one
-  core, median 32 s; the times are in the table and in the make output. scripts/dac_range.py reads every
+- `make -j3 dac-range` (nice 19), 25 December from 14:59 UTC, on the tree of commit 7d5d5dc: 81 ngspice
+  runs, three at a time, about 35 minutes in all. The first three runs shared the machine with eight
+  whole-circuit runs for their first 16 minutes and took 951 to 955 s; the other 78 took 25 to 60 s of
+  wall time each, median 37 s. The times are in the table and in the make output. scripts/dac_range.py reads every
   run's printed lines and writes dac_range.csv and dac_range.txt. It exits non-zero if a run is missing,
   unfinished or garbled, or if an operating point failed. No operating point failed.
-- Beside the figures: the filter's centring code from `bench/blocks/f0_code.sp` (scripts/run_block.sh at
-  each named corner, .ac, code forced, calibration parked). The runs took 282, 269 and 255 s and gave 25.35,
-  50.88 and 4.97, the same as the datasheet's figures.
+- Beside the figures: the filter's centring code from `bench/blocks/f0_code.sp` at each named corner (.ac,
+  code forced, calibration parked; `make f0-code`, datasheet, Calibration): 25.29, 44.00 and 8.98.
 - Not covered: the SC node's own parasitics and settling, the comparator and the logic; see "The
   calibration's code against this balance" below.
 
@@ -49,114 +52,88 @@ code by 15 to 20 codes (1 sigma), so 16 of the 60 seeds leave it.
 
 | run | MOS | cap | T (C) | vdd (V) | Csc (pF) | Rsc (kOhm) | Reff code 0 / 63 (kOhm) | balance code | with the SC pair's step | final code | in 4..59 | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_typ_0 | tt | typ | 0 | 0.90 | 2.503 | 399.5 | 525.9 / 297.9 | 24.78 | 24.75 | 24 | yes | 32 |
-| tt_typ_70 | tt | typ | 70 | 0.90 | 2.504 | 399.4 | 493.7 / 281.7 | 18.60 | 18.58 | 18 | yes | 22 |
-| tt_wcs_0 | tt | wcs | 0 | 0.90 | 2.753 | 363.3 | 525.9 / 297.9 | 35.59 | 35.55 | 35 | yes | 31 |
-| tt_wcs_70 | tt | wcs | 70 | 0.90 | 2.754 | 363.2 | 493.7 / 281.7 | 28.75 | 28.72 | 28 | yes | 35 |
-| tt_bcs_0 | tt | bcs | 0 | 0.90 | 2.254 | 443.7 | 525.9 / 297.9 | 14.28 | 14.25 | 14 | yes | 43 |
-| tt_bcs_70 | tt | bcs | 70 | 0.90 | 2.254 | 443.6 | 493.7 / 281.7 | 8.75 | 8.74 | 8 | yes | 41 |
-| ss_typ_0 | ss | typ | 0 | 0.85 | 2.503 | 399.5 | 577.3 / 324.2 | 34.74 | 34.72 | 34 | yes | 57 |
-| ss_typ_70 | ss | typ | 70 | 0.85 | 2.504 | 399.4 | 533.2 / 302.3 | 26.42 | 26.38 | 26 | yes | 35 |
-| ss_wcs_0 | ss | wcs | 0 | 0.85 | 2.753 | 363.3 | 577.3 / 324.2 | 46.67 | 46.64 | 46 | yes | 48 |
-| ss_wcs_70 | ss | wcs | 70 | 0.85 | 2.754 | 363.2 | 533.2 / 302.3 | 37.47 | 37.42 | 37 | yes | 31 |
-| ss_bcs_0 | ss | bcs | 0 | 0.85 | 2.254 | 443.7 | 577.3 / 324.2 | 23.14 | 23.12 | 23 | yes | 45 |
-| ss_bcs_70 | ss | bcs | 70 | 0.85 | 2.254 | 443.6 | 533.2 / 302.3 | 15.68 | 15.65 | 15 | yes | 30 |
-| ff_typ_0 | ff | typ | 0 | 1.00 | 2.503 | 399.5 | 469.7 / 268.8 | 13.79 | 13.78 | 13 | yes | 26 |
-| ff_typ_70 | ff | typ | 70 | 1.00 | 2.504 | 399.4 | 464.2 / 261.7 | 12.16 | 12.23 | 12 | yes | 25 |
-| ff_wcs_0 | ff | wcs | 0 | 1.00 | 2.753 | 363.3 | 469.7 / 268.8 | 23.35 | 23.34 | 23 | yes | 28 |
-| ff_wcs_70 | ff | wcs | 70 | 1.00 | 2.754 | 363.2 | 464.2 / 261.7 | 21.20 | 21.27 | 21 | yes | 23 |
-| ff_bcs_0 | ff | bcs | 0 | 1.00 | 2.254 | 443.7 | 469.7 / 268.8 | 4.52 | 4.51 | 4 | yes | 27 |
-| ff_bcs_70 | ff | bcs | 70 | 1.00 | 2.254 | 443.6 | 464.2 / 261.7 | 3.41 | 3.48 | 3 | **no** | 22 |
-| tt | tt | typ | 27 | 0.90 | 2.503 | 399.4 | 513.6 / 291.9 | 22.47 | 22.44 | 22 | yes | 37 |
-| ss_cold | ss | wcs | 0 | 0.85 | 2.753 | 363.3 | 577.3 / 324.2 | 46.67 | 46.64 | 46 | yes | 55 |
-| ff_hot | ff | bcs | 70 | 1.00 | 2.254 | 443.6 | 464.2 / 261.7 | 3.41 | 3.48 | 3 | **no** | 29 |
+| tt_typ_0 | tt | typ | 0 | 0.90 | 2.503 | 399.5 | 520.9 / 296.6 | 24.07 | 24.05 | 24 | yes | 955 |
+| tt_typ_70 | tt | typ | 70 | 0.90 | 2.504 | 399.4 | 487.4 / 277.5 | 17.28 | 17.27 | 17 | yes | 951 |
+| tt_wcs_0 | tt | wcs | 0 | 0.90 | 2.753 | 363.3 | 520.9 / 296.6 | 34.88 | 34.86 | 34 | yes | 955 |
+| tt_wcs_70 | tt | wcs | 70 | 0.90 | 2.754 | 363.2 | 487.4 / 277.5 | 27.20 | 27.18 | 27 | yes | 33 |
+| tt_bcs_0 | tt | bcs | 0 | 0.90 | 2.254 | 443.7 | 520.9 / 296.6 | 13.57 | 13.55 | 13 | yes | 41 |
+| tt_bcs_70 | tt | bcs | 70 | 0.90 | 2.254 | 443.6 | 487.4 / 277.5 | 7.63 | 7.62 | 7 | yes | 34 |
+| ss_typ_0 | ss | typ | 0 | 0.85 | 2.503 | 399.5 | 540.7 / 307.9 | 28.09 | 28.07 | 28 | yes | 46 |
+| ss_typ_70 | ss | typ | 70 | 0.85 | 2.504 | 399.4 | 503.0 / 288.5 | 20.48 | 20.46 | 20 | yes | 35 |
+| ss_wcs_0 | ss | wcs | 0 | 0.85 | 2.753 | 363.3 | 540.7 / 307.9 | 39.44 | 39.42 | 39 | yes | 51 |
+| ss_wcs_70 | ss | wcs | 70 | 0.85 | 2.754 | 363.2 | 503.0 / 288.5 | 30.88 | 30.86 | 30 | yes | 41 |
+| ss_bcs_0 | ss | bcs | 0 | 0.85 | 2.254 | 443.7 | 540.7 / 307.9 | 17.09 | 17.07 | 17 | yes | 47 |
+| ss_bcs_70 | ss | bcs | 70 | 0.85 | 2.254 | 443.6 | 503.0 / 288.5 | 10.40 | 10.38 | 10 | yes | 36 |
+| ff_typ_0 | ff | typ | 0 | 1.00 | 2.503 | 399.5 | 496.8 / 283.8 | 19.31 | 19.29 | 19 | yes | 35 |
+| ff_typ_70 | ff | typ | 70 | 1.00 | 2.504 | 399.4 | 482.5 / 270.1 | 15.55 | 15.57 | 15 | yes | 26 |
+| ff_wcs_0 | ff | wcs | 0 | 1.00 | 2.753 | 363.3 | 496.8 / 283.8 | 29.56 | 29.55 | 29 | yes | 34 |
+| ff_wcs_70 | ff | wcs | 70 | 1.00 | 2.754 | 363.2 | 482.5 / 270.1 | 24.93 | 24.95 | 24 | yes | 27 |
+| ff_bcs_0 | ff | bcs | 0 | 1.00 | 2.254 | 443.7 | 496.8 / 283.8 | 9.34 | 9.33 | 9 | yes | 33 |
+| ff_bcs_70 | ff | bcs | 70 | 1.00 | 2.254 | 443.6 | 482.5 / 270.1 | 6.44 | 6.47 | 6 | yes | 25 |
+| tt | tt | typ | 27 | 0.90 | 2.503 | 399.4 | 508.8 / 289.7 | 21.60 | 21.59 | 21 | yes | 37 |
+| ss_cold | ss | wcs | 0 | 0.85 | 2.753 | 363.3 | 540.7 / 307.9 | 39.44 | 39.42 | 39 | yes | 51 |
+| ff_hot | ff | bcs | 70 | 1.00 | 2.254 | 443.6 | 482.5 / 270.1 | 6.44 | 6.47 | 6 | yes | 27 |
 
 Reading the table:
-- The cap corner moves Rsc by -9% (wcs) and +11% (bcs). That is 9.9 to 10.8 codes at tt, 10.7 to 11.9 at
-  ss and 8.8 to 9.6 at ff.
-- From 0 to 70 C the code falls by 6.2 (tt, typ), 8.3 (ss, typ) and 1.6 (ff, typ). The PTAT reference does
-  not cancel Reff's temperature drift at tt and ss.
-- Typical sits at 22.47, not at the plan's 27: the replica reaches Rsc at 5.2% less current than code 27
-  gives ((1 + 27/64)/(1 + 22.47/64)). The DAC's Ibase stands 7.9% above the ideal PTAT sink (datasheet, the
-  DAC's table), which has the same sign and size.
-- The step the tune cell steers is 0.51 (ss_cold) to 0.59 (ff_hot) of ib4 at code 32, not ib/2: the SC
-  pair's and the replica's steps are equal, and the cell's bias ratio (design review R6) sets both. Reff uses the measured current, so the step's size does
-  not enter the balance code.
+- The cap corner moves Rsc by -9% (wcs) and +11% (bcs). That is 9.7 to 10.8 codes at tt, 10.1 to 11.4 at
+  ss and 9.1 to 10.3 at ff.
+- From 0 to 70 C the code falls by 6.8 (tt, typ), 7.6 (ss, typ) and 3.8 (ff, typ). The PTAT reference does
+  not cancel Reff's temperature drift.
+- Typical sits at 21.60. The lowest combination, ff, bcs, 70 C, sits at 6.44, 2.4 codes (3.6% of current)
+  above the floor; the highest, ss, wcs, 0 C, at 39.44, 20 codes below the ceiling. The corners span a
+  current ratio of 1.469 ((1 + 39.44/64)/(1 + 6.44/64)) against the DAC's window of 1.824.
 
 ## Mismatch (20 seeds each)
 
 | corner | nominal | mean | sigma | min | max | mean - 3 sigma | mean + 3 sigma | seeds outside 4..59 (final code) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 22.47 | 22.71 | 15.18 | 4.88 | 61.50 | -22.8 | 68.2 | 1 of 20: seed 2 (61) |
-| ss_cold | 46.67 | 44.29 | 18.28 | 20.67 | 87.90 | -10.6 | 99.1 | 3 of 20: seeds 2, 9, 17 (63, 63, 63) |
-| ff_hot | 3.41 | 7.68 | 19.96 | -11.34 | 75.46 | -52.2 | 67.6 | 12 of 20: seeds 1, 3, 4, 5, 7, 8, 13, 14, 15, 19 (0), 11 (3), 2 (63) |
+| tt | 21.60 | 21.41 | 1.47 | 18.74 | 24.80 | 17.01 | 25.82 | 0 of 20 |
+| ss_cold | 39.44 | 39.22 | 1.78 | 35.96 | 43.28 | 33.89 | 44.55 | 0 of 20 |
+| ff_hot | 6.44 | 6.24 | 1.84 | 3.68 | 11.45 | 0.70 | 11.77 | 3 of 20: seeds 8, 16, 18 (3, 3, 3) |
 
-- Balance codes below 0 and above 63 are extrapolated, as described under "What was run".
-- As a spread of the current at balance, sigma of ln(1 + code/64) is 0.162 (tt), 0.158 (ss_cold) and 0.236
-  (ff_hot). The distribution is skewed upward: seeds 2, 17 and 9 give the highest codes at every corner, and
-  seed 8 the lowest. The DAC's own mismatch is about 0.2% (datasheet). This spread is the replica CDBA's
-  Reff mismatch, the open failure "cdba: resistance mismatch between cells far above the tracking budget"
-  (design review R5, V3).
-- The mismatch also moves the replica's operating point. At tt and code 32, the z level ranges from 0.23 to
-  0.50 V over the seeds (0.34 V nominal). The highest Reff (seed 2, +42%) sits at the highest z level.
+- As a spread of the current at balance, sigma of ln(1 + code/64) is 0.017 (tt, ss_cold) and 0.025
+  (ff_hot), against 0.16 to 0.24 on the first cut: the copy cell's Reff matching (bench/blocks/cdba_mc.sp,
+  1.3 to 2.0% between two cells) with the DAC's own 0.2%.
+- The three seeds below the range balance at 3.68 to 3.86: they miss the floor by 0.1 to 0.3 code.
 
 ## The calibration's code against this balance
 
 | corner | DC balance (this target) | filter's centring code (.ac) | cal run's final code |
 |---|---|---|---|
-| tt | 22.47 | 25.35 | 28 |
-| ss_cold | 46.67 | 50.88 | 52 |
-| ff_hot | 3.41 | 4.97 | 9 |
+| tt | 21.60 | 25.29 | 27 |
+| ss_cold | 39.44 | 44.00 | 43 |
+| ff_hot | 6.44 | 8.98 | 12 |
 
-The cal runs are the whole-circuit runs that the sign-off pending list records in its systematic_f0 row.
+The cal runs are the whole-circuit runs of signoff sim cal thd thd_half -j 8 of 25 December (datasheet,
+Results).
 
-- The whole-circuit calibration lands 5.3 to 5.6 codes above the first-order balance at all three corners:
-  its final codes are 6 above this target's (22, 46, 3). That is 4.8 to 8.3% more current: the loop settles where the replica sits about 5% below 1/(f_clk Csc).
-- This bench cannot see that gap. Its sources lie in the SC node or the held comparison:
-  - Csc's wiring and switch junctions: the 30 fF of wire alone is 1.2% of Csc.
-  - settling, the held levels and charge injection.
-- The filter's centring code sits 1.6 to 4.2 codes above the balance.
-- The cal runs' codes (9 to 52) are inside 4..59 at the named corners. The balance and the centring code
-  show how little room is left once the systematic f0 error (design review R2) moves the calibration
-  towards the centring code: ff_hot's centring code 4.97 gives a final code of 4.
+- The whole-circuit calibration lands 5.4 (tt), 3.6 (ss_cold) and 5.6 (ff_hot) codes above the first-order
+  balance: the loop settles where the replica sits about 4 to 5% below 1/(f_clk Csc). This bench cannot see
+  that gap; its sources lie in the SC node and the held comparison (datasheet, Calibration).
+- The filter's centring code sits 2.5 to 4.6 codes above the balance.
+- So at ff_hot the calibration's own codes keep about 8 codes above the floor, where this target's balance
+  keeps 2.4: the seeds that this target puts at code 3 would calibrate near code 9, if the gap holds over the
+  seeds (not run: the whole calibration over seeds at ff_hot).
 
 ## Which combinations leave 4..59
 
-- Nominal: ff, bcs, 70 C (= ff_hot) gives a balance of 3.41 and a final code of 3. ff, bcs, 0 C sits on the
-  floor (4.52, final code 4). Every other combination is inside, the highest being ss, wcs, 0 C (46.67,
-  final code 46).
-- Mismatch: 16 of the 60 seeds: 1 at tt, 3 at ss_cold, 12 at ff_hot. The 3 sigma spread (about ±45 to ±60
-  codes) is far wider than the DAC.
+- Nominal: none. The lowest is ff, bcs, 70 C (ff_hot) at 6.44, then tt, bcs, 70 C at 7.63 and ff, bcs, 0 C
+  at 9.34; the highest is ss, wcs, 0 C (ss_cold) at 39.44.
+- Mismatch: 3 of the 60 seeds, all at ff_hot (final code 3).
 
-## Analysis: what would bring every corner inside 4..59
+## Analysis: what would bring every seed inside 4..59
 
 The DAC's law is I = Ibase (1 + code/64). A final code of 4..59 needs a balance between 4 and 60, that is a
 current window of (1 + 60/64)/(1 + 4/64) = 1.824. Scaling Ibase by k moves every balance code x to
 64((1 + x/64)/k - 1). All ip/ files are unchanged; the figures below are arithmetic from the tables above.
 
-- Corners without mismatch, by the DC balance:
-  - The grid spans 1 + x/64 = 1.053 (ff_hot) to 1.729 (ss_cold), a ratio of 1.642, so the DAC's span is wide
-    enough and only the centre is off.
-  - Any k in (0.893, 0.991] puts every combination inside. The centred choice k = 0.941 (Ibase 5.9% lower)
-    moves ff_hot to 7.7 and ss_cold to 53.7, with 5.4% of current margin at each end.
-  - Most of that 5.9% is the DAC's present Ibase offset above the plan (+5.2% at typical).
-- By the filter's centring codes (4.97 to 50.88, ratio 1.666), where the calibration should land once R2's
-  systematic error is removed: k in (0.927, 1.014], centred at k = 0.969 (Ibase 3.1% lower), giving 7.2 to
-  54.5 with 4.6% at each end.
-- By the cal runs' codes as they stand (9 to 52): no shift is needed. An Ibase cut of 5.9% would put
-  ss_cold's calibrated code at 59.3, on the ceiling. Choose the Ibase shift only after the calibration's
-  systematic offset (R2) is settled, against the code the calibration then reaches.
-- With mismatch as the cells are now:
-  - The corners' ratio of 1.642, widened by 3 sigma at each end (ss_cold 0.158 and ff_hot 0.236 in ln
-    current), needs a window of 5.35.
-  - No Ibase shift can give that. A 6-bit DAC would need a span about 2.9 times wider: an exponential law of
-    3.0% a code over 56 codes. That is three times the present step per code, and the search's truncation
-    (design review L2) grows with it.
-  - The range can be met only by the matching fix (design review R5, V3). At the budget's matching (Reff 0.8%
-    per cell, DAC 0.2%; sigma about 0.82% in current), 3 sigma at each end widens 1.642 to 1.725. That fits
-    the window of 1.824 with the centred shift above (k = 0.941), leaving 2.8% at each end.
-
-With the copy cell (ip/cdba.spice since its third matching attempt) and ib4 two LSB units above ib1..ib3, only
-the three named corners were run again (make dac-range-tt dac-range-ss_cold dac-range-ff_hot, 25 December):
-balance codes 21.60 / 39.44 / 6.44, all inside 4..59; the whole calibrations land 5.4, 3.6 and 5.6 codes above
-them (codes 27, 43, 12). The grid and the seeds above are the first cut's and have not been run again.
+- Corners without mismatch: the grid spans 1.101 (ff_hot) to 1.616 (ss_cold), a ratio of 1.469. Any k in
+  [0.834, 1.036] keeps every combination inside; the centred k = 0.930 (Ibase 7% lower) leaves 11% of
+  current at each end.
+- With 3 sigma of mismatch at each end (ln sigma 0.025 at ff_hot, 0.017 at ss_cold), the span widens to
+  1.469 x exp(3 (0.025 + 0.017)) = 1.667, inside the window of 1.824. The centred k then leaves 4.6% at each
+  end; the present Ibase (k = 1) leaves -4% at ff_hot's low end, which is the three seeds.
+- The calibration lands 3.6 to 5.6 codes above the balance, so an Ibase cut moves its codes the same way:
+  at k = 0.93 ss_cold's calibrated code 43 becomes about 51 and ff_hot's 12 about 18. The cut is not made:
+  it must be chosen with the systematic f0 error (design review R2, pending systematic_f0), which moves
+  the calibrated code at each corner by about a code.

@@ -30,7 +30,10 @@ netlist in signoff/cdba.toml's bench, and the whole-circuit benches still take i
 - Source capacitance at iin: at most 0.2 pF. n1 is inside the biquad's loop (z3 is summed there beside iin),
   so capacitance on it adds a lag to the loop: a pole at 400 kHz (1 pF on 398 kOhm) raises Q to about 2.4.
   The cal bench drives iin through 0.2 pF.
-- Input amplitude: the THD row is specified at a peak input of a quarter of the follower bias.
+- Input amplitude: the THD row is specified at a peak input of a quarter of the follower bias, the current
+  of one of the two tail units of the input terminal's follower (half its tail): 164 to 168 nA at the
+  calibrated code over the three corners, so a 41 nA peak. The thd decks read it from that device at the
+  held code and set the tone from it (design review R6).
 - After calibration the code is held; the clock keeps running. f0 then drifts with temperature (design review
   L3); recalibrate after a change of temperature.
 
@@ -67,8 +70,10 @@ by scripts/elbiq_measure.py decisions and scripts/plot_decisions.py, as `make de
 
 Schematic, with the capacitor array extracted; the runs are `signoff sim signoff/elbiq.toml cal thd
 thd_half -j 8` of 25 December on the committed circuit (the cal bench, whole circuit with the SAR in
-d_cosim, PWL clock; the same run gave the 20 mismatch samples). The full table over the corners and the
-mismatch samples is signoff's, from .ci/run.
+d_cosim, PWL clock; the same run gave the 20 mismatch samples). The THD rows and the follower bias come from
+`signoff sim signoff/elbiq.toml thd` and `thd_half` at each corner, later the same day, with the tone set
+from the follower's own bias (design review R6); start-up from `signoff sim ... startup` at each corner. The
+full table over the corners and the mismatch samples is signoff's, from .ci/run.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -76,11 +81,13 @@ mismatch samples is signoff's, from .ci/run.
 | Q | 1.7 to 2.3 | 2.088 | 2.069 | 2.111 |
 | calibration time | at most 200 us | 159.5 us | 159.5 us | 159.5 us |
 | power after calibration | at most 30 uW (tt) | 22.68 uW | 21.56 uW | 25.64 uW |
-| band-pass THD, tone a quarter of Ibias(code) | at most -40 dB | -45.05 dB | -47.46 dB | -42.56 dB (signoff sim thd) |
-| band-pass THD, tone a half of Ibias(code) (stretch) | at most -40 dB | -38.89 dB | -41.52 dB | -36.46 dB (signoff sim thd_half) |
+| band-pass THD, tone peak a quarter of the follower bias | at most -40 dB | -43.77 dB | -46.62 dB | -40.83 dB (signoff sim thd) |
+| band-pass THD, tone peak a half of the follower bias (stretch) | at most -40 dB | -37.59 dB | -40.70 dB | -34.70 dB (signoff sim thd_half) |
+| follower bias at the calibrated code (the THD tone's unit) | | 164.3 nA (code 27) | 167.7 nA (code 43) | 165.4 nA (code 12) (signoff sim thd) |
 | code that centres 20 kHz (.ac, code forced) | | 25.3 | 44.0 | 9.0 |
 | systematic f0 error (f0 of the cal run against 20 kHz) | +-1% (architecture, f0 budget) | -0.02% | -2.1% | +1.8% |
 | f0 over the 20 mismatch samples (tt) | each 19 to 21 kHz | 17 of 20 inside, 18.42 to 21.28 kHz (sigma 3.3%) | | |
+| start-up: every bias and signal net within 10 mV of steady 280 us after a 10 us ramp | started | 1 (0.05 mV) | 1 (0.41 mV) | 1 (0.01 mV) (signoff sim startup, 25 December) |
 
 ### Systematic f0, term by term
 
@@ -247,8 +254,12 @@ Schematic, no wire loads, unless a row says extracted; no mismatch except in cdb
 | drawn area | 13165 um2 (121.6 x 108.3 um), DRC clean, LVS matched (136 MOSFETs, 3 MIMs) | | | signoff run signoff/cdba.toml |
 
 - The band-pass THD at a quarter of Ibias fell from -52.4 to -45.1 dB at tt with the copy cell (-42.6 dB at
-  ff_hot; the row's -40 dB is met) and at a half from -47.5 to -38.9 dB (the stretch row missed at tt and
-  ff_hot): the copy pairs' own tanh on the terminal voltages is the suspect; not split.
+  ff_hot) and at a half from -47.5 to -38.9 dB, both with the tone from the ideal law Ibias = 100 nA T/300.15
+  (1 + code/64); the copy pairs' own tanh on the terminal voltages is the suspect; not split. With the tone
+  from the follower's own bias (164 to 168 nA, 10 to 22% above the law's current at the calibrated codes;
+  design review R6) the figures are -43.77 / -46.62 / -40.83 dB at a quarter (the row met, 0.8 dB to spare
+  at ff_hot) and -37.59 / -40.70 / -34.70 dB at a half (signoff sim thd and thd_half at each corner, 25
+  December).
 - Misses: the n-to-z lag (2.7 MHz against 3) and the buffer lag at ss_cold and ff_hot (3.0 to 3.1 MHz) sit
   under the 3 MHz line; the sum of f0/f_k, the figure the Q budget takes, is about 0.03 (estimate from these
   lags), and the calibrated Q reads 2.07 to 2.11 against 1.86 before (the lags add phase in the loop). 6.98 uW
@@ -379,7 +390,7 @@ across a switched-capacitor resistor Rsc = 1/(f_clk Csc) = 400 kOhm, and holds b
 |---|---|---|
 | step current ib/2 a sink | 0.556 / 0.511 / 0.598 ib at code 32 (tt / ss_cold / ff_hot; the excess over ib/2 is pb's over the ib pin, R6, alike on both nodes) | bench/blocks/tune_op.sp |
 | sink pair matched to 0.3% (1 sigma) | 0.20 / 0.22 / 0.18% (40 pairs, kit mismatch sections, seed 20261224) | bench/blocks/sink_mc1.sp |
-| held steps equal inside codes 4..59 | equal-step code 30.67 / 56.29 / 8.92 on the bench's ideal law Ibase (1 + code/64); with the DAC's own currents (idac_dc: 107.9 + 1.673 code nA at tt, 95.8 + 1.483 code at ss_cold, 127.1 + 1.976 code at ff_hot) that is 23.9 / 50.7 / 1.6: ff_hot below 4 on this bench, which jumps the code from 32 (the whole calibration's own balance is in Calibration) | bench/blocks/tune_step.sp |
+| held steps equal inside codes 4..59 | copy cell, with the SAR's 52 settle cycles: equal-step code 35.28 / 55.38 / 16.14 on the bench's ideal law Ibase (1 + code/64); on the DAC's own currents (ib4 = u (66 + code), u from idac_dc's ib4 at code 27: 1.680 / 1.490 / 1.982 nA) that is 26.3 / 47.9 / 6.2, inside 4..59, against the filter's centring codes 25.29 / 44.00 / 8.98 (scripts/run_block.sh at tt, make crossings at ss_cold and ff_hot, 25 December). The first cut read 23.9 / 50.7 / 1.6 with 22 settle cycles | bench/blocks/tune_step.sp |
 | with the comparator, through the whole calibration's trial codes: balance where the whole circuit's is, less the array's wiring | about 27.1 / 51.6 / 8.0 (whole circuit, 30 fF on csc: 28.0 / 52.8 / 9.3); 26.2 and 28.2 at tt with 1 and 70 fF on csc | bench/blocks/tune_seq.sp |
 | retentions matched cycle by cycle within about 1% | within 0.06 / 0.14 / 0.51% at the crossing code | bench/blocks/tune_step.sp |
 
@@ -389,7 +400,9 @@ held steps read 16.75 / 13.80, 23.20 / 22.71 and 27.31 / 30.01 mV (replica / SC)
 bench's ideal law (tune_step.sp, with ib4 then at the code's own current); the replica's held step reads a
 resistance of 399.7 kOhm at 150 nA, against 393 kOhm for the whole cell in the same wiring (a plain run of
 both); with the code held at 24, tune_seq.sp reads the held difference 1485 uV at the first trial and 555 uV
-settled (the settle phase of 22 cycles then; Design failures). Not rerun at ss_cold and ff_hot.
+settled (the settle phase of 22 cycles then; Design failures). With the SAR's 52 settle cycles in
+tune_step.sp the held steps read 15.47 / 12.70, 21.92 / 21.61 and 26.08 / 28.91 mV at tt (scripts/run_block.sh,
+25 December); ss_cold, ff_hot and the crossings are in the Crossings note.
 
 Open: the sinks lag a code change by microseconds (about 6% of their current 9 us after a step from code
 32 to 0), alike on both nodes; the step devices draw about 8 ib while en = 1.

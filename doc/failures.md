@@ -336,7 +336,7 @@ Fix: back to 300 um (0.65 uA): 57.9, 50.9 and 56.3 deg at tt, ss_cold and ff_hot
 preamplifier was meant to settle phi1's jump before the strobe; the second rank of holds keeps the jump from
 the comparator instead, so the first cut's time constant serves. Runs: signoff sim stab at the three corners.
 
-## startup at ss_cold: a stop in the ramp, then a 30 mV miss (open)
+## startup at ss_cold: a stop in the ramp, then a 30 mV miss (fixed)
 Symptom: the startup bench stopped at ss_cold with "Timestep too small" at 9.45 us, inside the supply ramp, at
 a clock edge (trouble with node clk), after the calibration path changed (it had run through before). Written
 as PWL along its edges, the clock moved the stop into the tt run (8.31 us). With the clock started at 12 us,
@@ -355,8 +355,19 @@ and 0.4126 V at 350 us, where every judged net agrees with the steady run within
 operating state, a slow settling of the filter's signal nets at ss_cold that the bench's 140 us does not
 wait out. Not fixed: the bench and its 140 us stand; the row stays in the pending list. Run: the startup
 deck of signoff sim at ss_cold, extended to 400 us in a copy.
+Cause, by a run: the same deck to 300 us with the nets printed every 10 us. The bias nets of the three
+cells are within 0.5 mV of their final levels from 80 us on (the ib diode ni from 50 us on; pt moves by
+up to 5 mV with the ring at 60 to 70 us, through the copy tails' gate capacitance); the signal
+nets ring: iin 0.34 V at 20 us, 0.53 V at 30 us, 0.30 V at 90 us, 0.47 V at 120 us, 0.39 V at 150 us, then
+within 2 mV of 0.413 V from 250 us on, with a period of about 57 us and an envelope that falls about five
+times a period. That is the band-pass at the reset code's f0 (about 17 kHz at ss_cold) ringing out from
+the ramp, which starts its z nodes at 0 V: some 300 mV of swing needs about 3.5 envelope time constants
+(37 us) to fall under 10 mV. Fix: the bench judges at 290 to 300 us, 280 us after the ramp, and its list of
+judged nets gains each cell's ni, pt, nf and vgc (the copy cell's own bias branches, which it did not name).
+The row is met at the three corners: net_error_max_mv 0.05 (tt), 0.41 (ss_cold), 0.01 (ff_hot). The ramp
+run costs 150 us more. Runs: the deck copy to 300 us; signoff sim startup at each corner, 25 December.
 
-## dac-range: ff_hot's final code below the range's floor (open)
+## dac-range: ff_hot's final code below the range's floor (fixed with the copy cell)
 Symptom: the replica's DC balance against 1/(f_clk Csc) at ff, bcs, 70 C (the ff_hot netlist) is code 3.41,
 final code 3, outside 4..59; ff, bcs, 0 C sits on the floor (4.52). The other 19 combinations are inside,
 the highest ss, wcs, 0 C at 46.67. Cause: typical balances at 22.47, not near the plan's 27: the DAC's Ibase
@@ -364,13 +375,20 @@ stands 7.9% above the ideal PTAT sink, so the range sits high; the bcs MIM corne
 fixed: an Ibase about 6% lower centres the nominal grid, but the shift must be chosen against the code the
 calibration reaches once its systematic offset (design review R2) is removed. Run: `make -j3 dac-range`
 (doc/dac_range.md), runs ff_bcs_70 and ff_hot.
+With the copy cell and ib4 two LSB units above ib1..ib3, ff, bcs, 70 C balances at 6.44 (final code 6) and
+every one of the 21 combinations is inside (`make -j3 dac-range`, 25 December; DAC range, Corners).
 
-## dac-range: mismatch spreads the balance code by 15 to 20 codes (open)
+## dac-range: mismatch spreads the balance code by 15 to 20 codes (open: 3 of 60 seeds at code 3)
 Symptom: over 20 seeds the balance code's sigma is 15.2 (tt), 18.3 (ss_cold) and 20.0 (ff_hot) codes; 16 of
 60 seeds leave 4..59. At tt, code 32, the replica's z level ranges from 0.23 to 0.50 V over the seeds.
 Cause: the replica CDBA's resistance mismatch (the open entry on the CDBA's matching above). No DAC span
 covers it (a window of 5.35 against the DAC's 1.82). Fix: the CDBA's matching. Run: `make -j3 dac-range`,
 the seed runs.
+With the copy cell the sigma is 1.47 / 1.78 / 1.84 codes, and 3 of the 60 seeds (ff_hot, seeds 8, 16, 18)
+balance at 3.68 to 3.86, final code 3: the corners' span with 3 sigma at each end (1.67) now fits the
+DAC's window (1.82), but ff_hot sits 3.6% of current above the floor. Not fixed: an Ibase about 7% lower
+centres it, to be chosen with the systematic f0 error (DAC range, Analysis). Run: `make -j3 dac-range`,
+25 December.
 
 ## cdba: resistance mismatch, second attempt: copies taken from the terminal voltages by bulk-driven pairs (built as a candidate; in the circuit since the third attempt)
 Symptom: the first cut's Reff ratio sigma between two cells reads 14.9 / 16.7 / 16.6% (tt / ss_cold /
@@ -421,6 +439,22 @@ each instead of eleven (the same waveform, one PWL source: with a pulse source i
 operating point failed). cal at tt then costs 822 s of one core against 1393 s, with the
 same code, f0, Q and power at the three corners, and thd 890 to 978 s (doc/profile.md). Runs: the cal deck's
 variants of doc/profile.md; signoff sim cal, thd and thd_half at each corner, and cal over the 20 samples.
+
+## ci time: chgtol 1e-13 from 2 us on decides wrong (not taken)
+Symptom: with the copy cell and the 52-cycle settle phase, the cal, thd and thd_half decks with chgtol 1e-13
+added to their option line at 2 us (after the operating point, as xtrtol 14) ran the three corners and the
+first five mismatch samples through, each cal run in about 14.5 minutes of wall time (eight runs and three
+niced block runs on the 8 cores), but the comparator decided against the held residue it printed: at tt bit 1
+x_uv +114.6 with cmp 0 (code 25, 19.629 kHz, against 27 and 19.996 kHz), at ff_hot bit 1 x_uv -418.7 with
+cmp 1 (code 14, 20.825 kHz, against 12 and 20.358), and in samples 2 to 5 decisions wrong by 0.16 to 1.42 mV.
+ss_cold decided as before (code 43, 19.571 kHz).
+Cause: chgtol sets the truncation-error tolerance of every charge below it: the strongarm's and the
+preamplifier's internal nodes hold a few fF times a few hundred mV, so their regeneration was integrated
+loosely; the filter's pF nodes stay under reltol. The earlier profile at tt had seen the held residues move
+by 7 to 19 uV only, on the first cut's cell, before the decisions sat this near the comparator's resolution.
+Fix: none taken; the decks keep the default chgtol. The run was stopped after the first wave.
+Runs: signoff sim cal thd thd_half -j 8 on a copy with the change, 25 December (first wave: cal at the three
+corners and samples 1 to 5).
 
 ## tune and comp benches: no operating point at slow-cold (open)
 Symptom: `make crossings` (doc/crossings.md): the operating point of bench/blocks/tune_step.sp at ss_cold and

@@ -287,3 +287,12 @@ baseline here; the parked phase, 420 of their 560 us, is where the two-corner ed
 The cal run at tt now costs 11 to 14 minutes of one core, with 3 to 11 runs on the machine, against the
 line's 10, so ci_time stays on the pending list. The .ci/run of the tree with the step at 172 us took 3445 s
 (57 minutes) on 8 cores.
+
+## Tried on the copy cell and not taken
+
+- chgtol 1e-13 from 2 us on, beside xtrtol 14, in the cal, thd and thd_half decks (signoff sim cal thd
+  thd_half -j 8 on a copy, 25 December, stopped after its first wave). The eight cal runs of that wave ran
+  through in about 14.5 minutes of wall time each, with three niced block runs on the machine, but the
+  comparator decided against its printed residue in five of them: tt bit 1 at +114.6 uV with cmp 0 (code 25
+  against 27), ff_hot bit 1 at -418.7 uV with cmp 1 (code 14 against 12), samples 2 to 5 by 0.16 to 1.42 mV
+  (Design failures, section "ci time: chgtol 1e-13 from 2 us on decides wrong"). The default charge tolerance stays.
