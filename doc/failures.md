@@ -456,6 +456,19 @@ Fix: none taken; the decks keep the default chgtol. The run was stopped after th
 Runs: signoff sim cal thd thd_half -j 8 on a copy with the change, 25 December (first wave: cal at the three
 corners and samples 1 to 5).
 
+## ci time: the replica's ib diode kept biased while parked did not shorten the settle phase (not taken)
+Symptom: the 52-cycle settle phase (30 more clock cycles in every whole-circuit run than the first cut's 22)
+waits for the replica after en: bench/blocks/tune_seq.sp with the code held at 24 reads the held difference
+at bit 5, 29.5 us after en, at 1000.9 uV against 320 uV settled (408.6 at bit 4, 330 at bit 3), a tail of
+about 9 us. A copy of ip/cdba.spice whose pin switch XMSW stays on and whose pull-down XMOFI is removed, so
+that the DAC's ib4 keeps the 12 pF ib diode node ni at its level while parked, read 1316.7 uV at bit 5.
+Cause: at en the header raises vddi, and the drains of XMD1 and XMB1 (4u/100u, in triode while parked) swing
+by some 0.4 V; their gate-drain capacitance kicks ni up by 13 mV, which then settles with the same time
+constant (12 pF over the diode's gm, about 5 us), and the replica's terminals follow through vref and pb.
+Fix: none taken; SETTLE_CYCLES stays 52. What would shorten it is a faster ib node (a follower driving the
+gates, as the step sinks have), not a held level. Runs: tune_seq.sp and a copy with the replica's bias
+nodes printed every 5 us, at tt, on both cells, 25 December.
+
 ## tune and comp benches: no operating point at slow-cold (open)
 Symptom: `make crossings` (doc/crossings.md): the operating point of bench/blocks/tune_step.sp at ss_cold and
 at ss_bcs_0_0.85, and of comp_tran.sp at ss_cold, fails in gmin and source stepping, and ngspice starts the
