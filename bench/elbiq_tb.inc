@@ -1,4 +1,4 @@
-* elbiq_tb.inc: the surroundings of the whole circuit, shared by the cal, thd and thd_half decks.
+* elbiq_tb.inc: the surroundings of the whole circuit, shared by the cal and thd decks.
 * Each deck includes this file, defines sar_model (d_cosim, path under $ROOT) and drives iin.
 * - Supply {vdd}; 1 MHz clock with 10 ns edges (clk_1mhz.inc): during the calibration a PWL with a corner
 *   every 1 ns along each edge (design review R4: ngspice then crosses the first gate's threshold in small

@@ -32,7 +32,7 @@ coverage or work beyond the specification.
      - Terminal HD2 met at block level: 0.13% at ib/4 and 0.26% at ib/2 at tt, 0.09 to 0.36% over the corners,
        against 0.5% (bench/blocks/cdba_vi.sp, scripts/run_block.sh at tt, ss_cold, ff_hot; the copy cell). The THD row is
        met at the three corners with the tone from the follower's own bias (R6): -43.77 / -46.62 / -40.83 dB;
-       the stretch row at a half is not (-37.59 / -40.70 / -34.70 dB; pending list, thd_half_stretch).
+       the stretch row at a half is not (-37.56 / -40.72 / -34.68 dB; pending list, thd_half_stretch).
    * - O1
      - The port named high-pass was a notch (z3 on node z1).
      - major
@@ -88,7 +88,7 @@ coverage or work beyond the specification.
      - The held code lets f0 drift in use, -0.3 to -0.7%/K at fixed current.
      - minor
      - None in the specification: a tracking mode is later work; the datasheet (Conditions of use) asks for
-       recalibration after a change of temperature.
+       recalibration after a change of supply or temperature.
      - None (later work).
    * - L4
      - Sampled noise at a small step: kT/C of 2.5 pF at 70 C gives 3.7% of f0 at 3 sigma for a 5 mV step.
@@ -174,11 +174,11 @@ coverage or work beyond the specification.
        the THD decks' quarter is 0.204 of the follower bias.
      - major
      - The bias per side equal to ib, or the tone scaled from the circuit's own follower current.
-     - Fixed: the thd and thd_half decks read the follower bias at the held code, the drain current of one of
-       the two tail units of the input terminal's follower (half the tail), at 168.3 us, and set the tone's
-       peak to a quarter (a half) of it: 164.3 / 167.7 / 165.4 nA at tt / ss_cold / ff_hot, against the ideal
-       law's 142.2 / 152.1 / 135.8 nA. THD at a quarter -43.77 / -46.62 / -40.83 dB, at a half -37.59 /
-       -40.70 / -34.70 dB (signoff sim thd, thd_half, 25 December).
+     - Fixed: the thd deck reads the follower bias at the held code, the drain current of one of the two
+       tail units of the input terminal's follower (half the tail), at 168.3 us, and sets the tone's peak to a
+       quarter of it, and from 570 us to a half: 164.3 / 167.7 / 165.4 nA at tt / ss_cold / ff_hot, against
+       the ideal law's 142.2 / 152.1 / 135.8 nA. THD at a quarter -43.77 / -46.62 / -40.83 dB, at a half
+       -37.56 / -40.72 / -34.68 dB (signoff sim thd at each corner, 26 December).
    * - R7
      - Small saturation margins (XMQS in triode, others 20 to 36 mV at tt); at ss_cold, code 58, the operating
        point fails and falls to a state far from equilibrium.

@@ -11,7 +11,7 @@ import sys
 
 FINE_CYCLES = 170          # rising edges at 1 .. 170 us carry a corner every 1 ns
 PARK_US = FINE_CYCLES + 1  # the first edge with two corners
-END_US = 600               # the last rising edge: the longest deck (thd) ends at 560 us
+END_US = 1000              # the last rising edge: the longest deck (thd) ends at 990 us
 EDGE_NS = 10
 PER_LINE = 6
 

@@ -7,7 +7,9 @@ a signal with too few swings, or a loop gain with no unity crossing is an error 
 a zero.
 
   ringdown FILE T0             band-pass step response after time T0 (s): f0_khz and q
-  thd FILE FREQ PERIODS        tone at FREQ (Hz) over the last PERIODS whole periods: thd_db
+  thd FILE FREQ PERIODS T_END NAME [T_END NAME...]
+                               tone at FREQ (Hz) over the PERIODS whole periods that end at T_END (s):
+                               NAME = THD in dB, one line a window, in the order given
   pm FILE NAME [FILE NAME...]  loop gain (complex, Middlebrook's returned ratio): NAME = phase margin,
                                each after a line naming its file; every file must give a margin
   decisions LOG [LOG...]       the cal deck's decision lines: each bit's held residue against cmp, and the
@@ -167,15 +169,19 @@ def ringdown(t, y, t0, swings=3):
     return w0 / (2 * math.pi), w0 / (2 * sigma)
 
 
-def thd(t, y, freq, periods, harmonics=9):
-    """THD (dB) of a tone at freq over the last `periods` whole periods of y(t)."""
+def thd(t, y, freq, periods, t_end=None, harmonics=9):
+    """THD (dB) of a tone at freq over the `periods` whole periods of y(t) that end at t_end (default: the
+    record's end)."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     span = periods / freq
-    t_end = t[-1]
+    if t_end is None:
+        t_end = t[-1]
+    if t_end > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"window end {t_end:.4g} s lies past the record's end {t[-1]:.4g} s")
     t_start = t_end - span
     if t_start < t[0]:
-        raise MeasureError(f"record of {t_end - t[0]:.3g} s is shorter than {periods} periods")
+        raise MeasureError(f"{periods} periods before {t_end:.4g} s start before the record ({t[0]:.4g} s)")
     n = max(64 * periods * harmonics, 4096)
     tu = t_start + np.arange(n) * (span / n)
     yu = np.interp(tu, t, y)
@@ -256,9 +262,13 @@ def _main(argv):
         f0, q = ringdown(t, vecs[0], float(argv[2]))
         print(f"f0_khz = {f0 / 1e3:.5g}")
         print(f"q = {q:.5g}")
-    elif cmd == "thd" and len(argv) == 4:
+    elif cmd == "thd" and len(argv) >= 6 and len(argv) % 2 == 0:
         t, vecs = read_columns(argv[1])
-        print(f"thd_db = {thd(t, vecs[0], float(argv[2]), int(argv[3])):.4g}")
+        freq, periods = float(argv[2]), int(argv[3])
+        results = [(name, thd(t, vecs[0], freq, periods, float(t_end)))
+                   for t_end, name in zip(argv[4::2], argv[5::2])]
+        for name, value in results:
+            print(f"{name} = {value:.4g}")
     elif cmd == "pm" and len(argv) >= 3 and len(argv) % 2 == 1:
         results = []
         for path, name in zip(argv[1::2], argv[2::2]):

@@ -40,7 +40,7 @@ def test_parked_edges_are_the_same_waveform_with_two_corners():
 
 def test_the_clock_lasts_past_the_longest_deck():
     ends = []
-    for deck in ("cal.sp", "thd.sp", "thd_half.sp"):
+    for deck in ("cal.sp", "thd.sp"):
         m = re.search(r"^\.tran \S+ (\d+)u", (ROOT / "bench" / deck).read_text(), re.M)
         ends.append(int(m.group(1)))
     assert clk_inc.END_US > max(ends)

@@ -148,6 +148,37 @@ def test_thd_record_too_short_fails():
         m.thd(t, y, 20e3, 8)
 
 
+def two_tones(h2_first, h2_second, freq=20e3, periods=10):
+    """A record whose first `periods` periods carry h2_first of second harmonic, the next h2_second, at
+    twice the amplitude (a quarter, then a half of a bias)."""
+    t1, y1 = tone(h2_first, freq=freq, periods=periods)
+    t2, y2 = tone(h2_second, freq=freq, periods=periods)
+    t = np.concatenate([t1, t2[1:] + t1[-1]])
+    y = np.concatenate([y1, 2 * y2[1:]])
+    return t, y
+
+
+def test_thd_window_ending_inside_the_record():
+    t, y = two_tones(0.01, 0.1)             # -40 dB over 0..500 us, -20 dB over 500..1000 us
+    assert m.thd(t, y, 20e3, 4, 500e-6) == pytest.approx(-40.0, abs=0.1)
+    assert m.thd(t, y, 20e3, 4, 1000e-6) == pytest.approx(-20.0, abs=0.1)
+    assert m.thd(t, y, 20e3, 4) == pytest.approx(-20.0, abs=0.1)
+
+
+def test_thd_windows_follow_the_record_in_both_orders():
+    t, y = two_tones(0.1, 0.01)             # the distorted part first
+    assert m.thd(t, y, 20e3, 4, 500e-6) == pytest.approx(-20.0, abs=0.1)
+    assert m.thd(t, y, 20e3, 4, 1000e-6) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_thd_window_past_the_record_fails():
+    t, y = tone(0.01, periods=10)
+    with pytest.raises(m.MeasureError):
+        m.thd(t, y, 20e3, 4, 600e-6)
+    with pytest.raises(m.MeasureError):
+        m.thd(t, y, 20e3, 4, 150e-6)        # starts 50 us before the record
+
+
 def loop_two_pole(f, a0, p1, p2, sign=1.0):
     s = 2j * math.pi * np.asarray(f)
     return sign * a0 / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)))
@@ -193,11 +224,23 @@ def test_cli_ringdown_and_thd(tmp_path):
     vals = dict(line.split(" = ") for line in out.strip().splitlines())
     assert float(vals["f0_khz"]) == pytest.approx(20.0, rel=0.003)
     assert float(vals["q"]) == pytest.approx(2.0, rel=0.01)
-    t, y = tone(0.01)
+    t, y = two_tones(0.01, 0.1)
     path = write(tmp_path / "tone.txt", [t, y])
-    out = subprocess.run([sys.executable, SCRIPT, "thd", path, "20e3", "8"],
-                         capture_output=True, text=True, check=True).stdout
-    assert float(out.split(" = ")[1]) == pytest.approx(-40.0, abs=0.1)
+    out = subprocess.run([sys.executable, SCRIPT, "thd", path, "20e3", "4", "1000e-6", "thd_half_db",
+                          "500e-6", "thd_db"], capture_output=True, text=True, check=True).stdout
+    vals = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert float(vals["thd_db"]) == pytest.approx(-40.0, abs=0.1)
+    assert float(vals["thd_half_db"]) == pytest.approx(-20.0, abs=0.1)
+
+
+@pytest.mark.parametrize("args", [["20e3", "4"], ["20e3", "4", "500e-6"], ["20e3", "4", "1e-3", "a", "5e-4"],
+                                  ["20e3", "4", "late", "thd_db"], ["20e3", "4", "2e-3", "thd_db"]])
+def test_cli_thd_bad_windows_fail(tmp_path, args):
+    t, y = two_tones(0.01, 0.1)
+    path = write(tmp_path / "tone.txt", [t, y])
+    run = subprocess.run([sys.executable, SCRIPT, "thd", path] + args, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "thd_db =" not in run.stdout
 
 
 def test_cli_pm_reads_complex_columns(tmp_path):

@@ -39,8 +39,8 @@ mismatch is signoff's own, printed by .ci/run.
 | Q | 1.7 to 2.3 | 2.088 | 2.069 | 2.111 | the same run | schematic, caparray extracted |
 | calibration time | at most 200 us | 159.5 us | 159.5 us | 159.5 us | the same run | schematic, caparray extracted |
 | power after calibration, clock running | at most 30 uW at tt | 22.68 uW | 21.56 uW | 25.64 uW | the same run | schematic, caparray extracted |
-| band-pass THD, tone peak a quarter of the follower bias | at most -40 dB | -43.77 dB | -46.62 dB | -40.83 dB | signoff sim thd --corner C, 25 December | schematic, caparray extracted |
-| band-pass THD, tone peak a half of the follower bias (stretch) | at most -40 dB | -37.59 dB | -40.70 dB | -34.70 dB | signoff sim thd_half --corner C, 25 December | schematic, caparray extracted |
+| band-pass THD, tone peak a quarter of the follower bias | at most -40 dB | -43.77 dB | -46.62 dB | -40.83 dB | signoff sim thd --corner C, 26 December | schematic, caparray extracted |
+| band-pass THD, tone peak a half of the follower bias (stretch) | at most -40 dB | -37.56 dB | -40.72 dB | -34.68 dB | the same thd run (its second tone) | schematic, caparray extracted |
 | buffer phase margin | at least 50 deg | 57.0 | 60.9 | 61.6 | signoff sim stab --corner C | schematic |
 | other loops' phase margin (followers, preamp storing, replica z-w-p-z) | at least 50 deg | 57.9 | 50.9 | 56.3 | signoff sim stab --corner C | schematic |
 | f0 over the 20 mismatch samples | each 19 to 21 kHz | 17 of 20 inside, 18.42 to 21.28 kHz (sigma 3.3%) | | | the same run | schematic, caparray extracted |
@@ -63,7 +63,8 @@ its decisions at each corner, the curves and the blocks.
   current into node n1; the outputs are currents sunk from their nodes (hold them between about 0.3 V and
   vdd - 0.3 V). iref takes a PTAT current of 100 nA at 300 K. The logic is rtl/elbiq_sar.sv; its code, az,
   step and en drive the macro, its cmp input comes from it. Calibration ends 160 clock cycles after reset
-  release (done rises); oor flags a code of 0 or 63.
+  release (done rises); oor flags a code of 0 or 63. f0 then drifts with supply and temperature; recalibrate
+  after a change of either.
 - The source at iin may add at most 0.2 pF to node n1: n1 lies inside the biquad's loop, and more capacitance
   there moves Q (doc/datasheet.md).
 
@@ -101,7 +102,7 @@ On a fresh machine each of these does all of its set-up (Debian packages by name
 |---|---|
 | ip/ | the blocks, one subcircuit a file: cdba, idac, tune, preamp, strongarm, comp, nonovl, drv, caparray, elbiq |
 | rtl/ | the SAR and sequencer (SystemVerilog) |
-| bench/ | the benches of the specification's rows (cal, thd, thd_half, stab, startup, offset), the d_cosim wrapper, block benches under bench/blocks |
+| bench/ | the benches of the specification's rows (cal, thd, stab, startup, offset), the d_cosim wrapper, block benches under bench/blocks |
 | scripts/ | the project's measurements (ring-down, THD, phase margin, decisions), plots, set-up, the block-bench runner, the benches' clock (clk_inc.py writes bench/clk_1mhz.inc: `make clk-inc`) |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
 | tests/ | known-answer tests of the measurements, the SAR's Icarus bench, test decks in tests/cases |

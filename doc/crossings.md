@@ -8,11 +8,16 @@ block's shortest bench once at each crossing and at the named corner nearest to 
 
 Result, on the copy cell (ip/cdba.spice since its third matching attempt): every run finds its operating
 point (the 1 TOhm shunt on the held nodes; no run starts from a transient operating point, where the first
-cut's tune and comparator benches did at ss_cold and ss_bcs_0_0.85). cdba, idac, nonovl, the filter at
-forced codes and the tune cell reach what their datasheet sections ask at every crossing: the filter's
-centring code lies in 8.98..44.00 and the tune cell's equal-step code on the DAC's own currents in 6.2..47.9,
-both inside 4..59. The comparator bench still decides wrong at four of the five corners (2, 2, 0, 2 and 1
+cut's tune and comparator benches did at ss_cold and ss_bcs_0_0.85). At every crossing, the figures these
+runs print meet their datasheet sections' limits: for idac, nonovl, the filter at forced codes and the tune
+cell, and for cdba its resistance, copy gain, HD2, power and parking (cdba_vi). The filter's centring code
+lies in 8.98..44.00 and the tune cell's equal-step code on the DAC's own currents in 6.2..47.9, both inside
+4..59. No loop of the CDBA was run at the crossings (cdba_ac was not), so its buffer and follower margins
+have no figure here. The comparator bench still decides wrong at four of the five corners (2, 2, 0, 2 and 1
 of 4), a listed miss (pending: comp_bench_corners).
+
+The drawn CDBA's buffer fails the 50-degree margin at ss_bcs_0_0.85 (below: Where a block stops working or
+misses).
 
 ## The crossings
 
@@ -168,12 +173,19 @@ codes below the centring codes of the two crossings with those netlists.
   47.9), with the SAR's 52 settle cycles. On the first cut's 22 cycles (the 30 runs of the target before
   the bench was brought to 52) ss_cold gave no equal step inside 0..63 on the bench's law (the replica's
   step above the SC step at code 63, 25.64 against 25.22 mV): the replica's ib node had not settled.
+- cdba's buffer, drawn, at ss_bcs_0_0.85 (MOS ss, res, cap and hbt bcs, 0.85 V, 0 C): fails the 50-degree
+  margin into its next stage. With the cell's extracted netlist in the three filter cells at the code that
+  centres 20 kHz there, CDBA2's buffer (into CDBA3's n) and CDBA1's (into p of CDBA1 and CDBA2), each broken
+  at its feedback input, read below 50 degrees; the schematic meets it there. That run was made outside the
+  project's benches: bench/stab.sp takes the schematic at the named corners only, and no project bench runs
+  this case (pending: buffer_pm_ss_bcs).
 - Every operating point is found: no run starts from a transient operating point.
-- cdba, idac, nonovl and the filter at forced codes: nothing missed at any crossing. The margins closest to
+- idac, nonovl, the filter at forced codes and cdba's figures in cdba_vi: nothing missed at any crossing.
+  The margins closest to
   their limits: ib where Reff = 398 kOhm is 160.7 nA at ff_bcs_70_0.85 (limit 190), terminal HD2 at ib/2
   0.37% there (0.5), the DAC's compliance -0.18% at 0.5 V, nonovl's power 0.46 uW at ff_hot and
   ff_wcs_70_1.0 (0.5). The cell's power, 6.4 to 8.0 uW, stands above the 6 uW its section asks at tt (a
   miss at tt itself: datasheet, cdba).
 - Not covered by these runs: the saturation margin of each device (the other half of R7's check; no block
-  bench prints it), cdba_ac's loop gains and lags, mismatch, and the whole calibration at the crossings (the
-  cal bench runs at the named corners only).
+  bench prints it), cdba_ac's loop gains and lags, the buffer margins of the drawn cell, mismatch, and the
+  whole calibration at the crossings (the cal bench runs at the named corners only).

@@ -32,10 +32,10 @@ netlist in signoff/cdba.toml's bench, and the whole-circuit benches still take i
   The cal bench drives iin through 0.2 pF.
 - Input amplitude: the THD row is specified at a peak input of a quarter of the follower bias, the current
   of one of the two tail units of the input terminal's follower (half its tail): 164 to 168 nA at the
-  calibrated code over the three corners, so a 41 nA peak. The thd decks read it from that device at the
-  held code and set the tone from it (design review R6).
-- After calibration the code is held; the clock keeps running. f0 then drifts with temperature (design review
-  L3); recalibrate after a change of temperature.
+  calibrated code over the three corners, so a 41 nA peak. The thd deck reads it from that device at the
+  held code and sets the tone from it (design review R6).
+- After calibration the code is held; the clock keeps running. f0 then drifts with supply and temperature;
+  recalibrate after a change of either.
 
 ## Calibration
 
@@ -71,8 +71,8 @@ by scripts/elbiq_measure.py decisions and scripts/plot_decisions.py, as `make de
 Schematic, with the capacitor array extracted; the runs are `signoff sim signoff/elbiq.toml cal thd
 thd_half -j 8` of 25 December on the committed circuit (the cal bench, whole circuit with the SAR in
 d_cosim, PWL clock; the same run gave the 20 mismatch samples). The THD rows and the follower bias come from
-`signoff sim signoff/elbiq.toml thd` and `thd_half` at each corner, later the same day, with the tone set
-from the follower's own bias (design review R6); start-up from `signoff sim ... startup` at each corner. The
+`signoff sim signoff/elbiq.toml thd` at each corner on 26 December: one calibration, then the tone at a
+quarter of the follower's own bias (design review R6) and, from 570 us, at half of it; start-up from `signoff sim ... startup` at each corner. The
 full table over the corners and the mismatch samples is signoff's, from .ci/run.
 
 | row | limit | tt | ss_cold | ff_hot |
@@ -82,7 +82,7 @@ full table over the corners and the mismatch samples is signoff's, from .ci/run.
 | calibration time | at most 200 us | 159.5 us | 159.5 us | 159.5 us |
 | power after calibration | at most 30 uW (tt) | 22.68 uW | 21.56 uW | 25.64 uW |
 | band-pass THD, tone peak a quarter of the follower bias | at most -40 dB | -43.77 dB | -46.62 dB | -40.83 dB (signoff sim thd) |
-| band-pass THD, tone peak a half of the follower bias (stretch) | at most -40 dB | -37.59 dB | -40.70 dB | -34.70 dB (signoff sim thd_half) |
+| band-pass THD, tone peak a half of the follower bias (stretch) | at most -40 dB | -37.56 dB | -40.72 dB | -34.68 dB (signoff sim thd) |
 | follower bias at the calibrated code (the THD tone's unit) | | 164.3 nA (code 27) | 167.7 nA (code 43) | 165.4 nA (code 12) (signoff sim thd) |
 | code that centres 20 kHz (.ac, code forced) | | 25.3 | 44.0 | 9.0 |
 | systematic f0 error (f0 of the cal run against 20 kHz) | +-1% (architecture, f0 budget) | -0.02% | -2.1% | +1.8% |
@@ -258,8 +258,7 @@ Schematic, no wire loads, unless a row says extracted; no mismatch except in cdb
   (1 + code/64); the copy pairs' own tanh on the terminal voltages is the suspect; not split. With the tone
   from the follower's own bias (164 to 168 nA, 10 to 22% above the law's current at the calibrated codes;
   design review R6) the figures are -43.77 / -46.62 / -40.83 dB at a quarter (the row met, 0.8 dB to spare
-  at ff_hot) and -37.59 / -40.70 / -34.70 dB at a half (signoff sim thd and thd_half at each corner, 25
-  December).
+  at ff_hot) and -37.56 / -40.72 / -34.68 dB at a half (signoff sim thd at each corner, 26 December).
 - Misses: the n-to-z lag (2.7 MHz against 3) and the buffer lag at ss_cold and ff_hot (3.0 to 3.1 MHz) sit
   under the 3 MHz line; the sum of f0/f_k, the figure the Q budget takes, is about 0.03 (estimate from these
   lags), and the calibrated Q reads 2.07 to 2.11 against 1.86 before (the lags add phase in the loop). 6.98 uW
@@ -278,7 +277,9 @@ Schematic, no wire loads, unless a row says extracted; no mismatch except in cdb
 The drawn cell (layout/cdba.py, `make layout-png`): rows by sub-block, the matched groups of the
 resistance's path as interdigitated or common-centroid units, one n-well a bulk net.
 
-Status: drawn (layout/cdba.py), DRC and LVS clean; the whole circuit simulates its schematic.
+Status: drawn (layout/cdba.py), DRC and LVS clean; the whole circuit simulates its schematic. Drawn, its
+buffer fails the 50-degree margin at ss with bcs passives, 0.85 V, 0 C (Crossings note; pending list,
+buffer_pm_ss_bcs).
 
 ## idac
 

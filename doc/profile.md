@@ -170,7 +170,7 @@ What each remedy does:
 - **reltol / abstol.** Not run. The notes on tools (section ngspice) record that reltol 1e-3 with vntol 1e-7 halves the points but
   leaves 0.4 mV of tolerance on held levels. The comparator resolves 0.2 mV.
 
-## The thd and thd_half decks
+## The thd deck
 
 The tone starts at 140 us, at a zero crossing, after done (about 135 us at tt). The run ends at 640 us, so the
 tone lasts 500 us, ten periods. The post script analyses the last 4 periods, 440 to 640 us. Its window
@@ -199,6 +199,32 @@ peak at the output.
 
 What this saves is an estimate. At the parked rate of the cal run, 80 us is about 26,000 iterations, or about
 2 min of CPU per thd run, out of 25 to 35. The tone may raise the parked rate.
+
+### One run for both tones
+
+The thd deck now calibrates once and plays both tones: a quarter of the follower bias from 170 us, then
+half of it from 570 us, a zero crossing eight periods on. The first window stays at 360 to 560 us, and the
+second is 790 to 990 us. Doubling the peak at a zero crossing adds a quarter tone that starts at 570 us.
+Its start-up transient is the one in the table above, 6 dB lower against the half tone's fundamental. So the
+second window, which opens 220 us after the step, carries a bias of at most -85 dB in the slowest case. By
+790 us the first tone's own start-up has had 620 us to decay. This was computed by arithmetic from the
+table, then once on a linear biquad's exact response to the two-step tone (SciPy's lsim into the project's
+thd(), a one-off computation, no circuit): -89.1, -85.3 and -109.2 dB in the second window at 20 kHz Q 2,
+19 kHz Q 2.3 and 21 kHz Q 1.7.
+
+Run: `signoff sim signoff/elbiq.toml thd --corner C --samples 0` at tt, ss_cold and ff_hot, side by side
+on 26 December, with nothing else on the machine (schematic, caparray extracted). Each took 27.5, 27.5 and
+29.2 minutes of wall time to its record; all three had reached done (165 us) within 25 minutes, so the
+parked 825 us with the tone took the remaining 3 to 5 minutes.
+
+| corner | code | thd_db, one run | thd_half_db, one run | thd_half_db, its own run (25 December) |
+|---|---|---|---|---|
+| tt | 27 | -43.77 | -37.56 | -37.59 |
+| ss_cold | 43 | -46.62 | -40.72 | -40.70 |
+| ff_hot | 12 | -40.83 | -34.68 | -34.70 |
+
+The quarter tone reads the same as before to the printed digit. The half tone is within 0.03 dB of its own
+run. One calibration fewer a corner saves three whole-circuit runs in CI.
 
 ## Recommendations
 
