@@ -85,8 +85,9 @@ On a fresh machine each of these does all of its set-up (Debian packages by name
   cal_time_us, code, f0_khz, q, power_uw.
 - `make check`: the tests (the project's measurements against known answers, the SAR against an ideal
   comparator in Icarus), then `signoff run` on every configuration in signoff/, then the pending list. CI
-  (`.ci/run`) runs this; it prints its own time: 6318 s on 8 cores on 25 December with the copy cell and the
-  52-cycle settle phase (3322 s before them), past the 75 minutes CI aims at (pending list, ci_time).
+  (`.ci/run`) runs this; it prints its own time: 5863 s on 8 cores on 26 December (a clean clone, empty HOME; 26
+  whole-circuit runs, the thd run with both tones among them), past the 75 minutes CI aims at (pending
+  list, ci_time).
 - `make bench B=stab CORNER=ss_cold`: one bench at one corner while designing.
 - `make plots`: the datasheet's ring-down plot from a cal run at tt (needs Matplotlib, which set-up installs).
 - `make decisions`: the cal run at each corner and every decision's held residue against cmp (doc/img/decisions.png).
