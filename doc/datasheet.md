@@ -72,7 +72,8 @@ Schematic, with the capacitor array extracted; the runs are `signoff sim signoff
 thd_half -j 8` of 25 December on the committed circuit (the cal bench, whole circuit with the SAR in
 d_cosim, PWL clock; the same run gave the 20 mismatch samples). The THD rows and the follower bias come from
 `signoff sim signoff/elbiq.toml thd` at each corner on 26 December: one calibration, then the tone at a
-quarter of the follower's own bias (design review R6) and, from 570 us, at half of it; start-up from `signoff sim ... startup` at each corner. The
+quarter of the follower's own bias (design review R6) and, from 570 us, at half of it; start-up from
+`signoff sim ... startup` at each corner. The
 full table over the corners and the mismatch samples is signoff's, from .ci/run.
 
 | row | limit | tt | ss_cold | ff_hot |
